@@ -1,0 +1,118 @@
+* ------------------------------------------------------------------------------
+* mod_bench.inc    whole-modulator DC bench, shared by both modes
+* ------------------------------------------------------------------------------
+
+.include $ROOT/ip/fc_integrator1.spice
+.include $ROOT/ip/fc_integrator2.spice
+.include $ROOT/ip/fc_modulator.spice
+
+* Trapezoidal integration at the default tolerance here, because gear at
+* reltol=1e-4 took over an hour for the 322 clocks of this bench. An abstol
+* of 10 pA stops the timestep collapsing on the supply node at clock edges.
+.option method=trap reltol=1e-3 abstol=1e-11
+
+.param tclk    = {1/fclk}
+.param trelease = {64.25*tclk}
+.param tstop   = {322*tclk}
+.csparam tclk     = {tclk}
+.csparam trelease = {trelease}
+.csparam tstop    = {tstop}
+
+* ==============================================================================
+* Supply, references and bias current
+* ==============================================================================
+
+Vdd     vdd_src  0 {vdd}
+Rdd     vdd_src  vdd 2
+Vrefp   refp_src 0 0.9
+Rrefp   refp_src vrefp 100
+Vrefn   refn_src 0 0.3
+Rrefn   refn_src vrefn 100
+Vcm     cm_src   0 0.6
+Rcm     cm_src   vcm 100
+Iref    0 iref 5u
+Riref   iref 0 20meg
+
+* ==============================================================================
+* Input, clock, mode and reset
+* ==============================================================================
+
+Vinp    inp_src 0 {0.6 + 0.3*xin}
+Rinp    inp_src vinp 1k
+Vinn    inn_src 0 {0.6 - 0.3*xin}
+Rinn    inn_src vinn 1k
+
+Vclk    clk_src 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+Rclk    clk_src clk 50
+Vmode   mode_src 0 {mode_level}
+Rmode   mode_src mode_h 1k
+Vrst    rst_src 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 1n} 0)
+Rrst    rst_src rst 1k
+
+* ==============================================================================
+* Modulator and cancellation logic
+* ==============================================================================
+
+Xmod    vinp vinn vrefp vrefn vcm iref clk mode_h rst y1 y2 vdd 0 fc_modulator
+
+* logic inputs, estimated pin and wire load
+Cy1     y1 0 10f
+Cy2     y2 0 10f
+
+.include $ROOT/benches/mod_logic.inc
+
+* ==============================================================================
+* Analysis
+* ==============================================================================
+
+.control
+save clk rst y1 y2 code0 code1 code2 vdd vinp vinn vrefp vrefn vcm iref
++    xmod.v1p xmod.v1n xmod.v2p xmod.v2n
++    vdd#branch vrefp#branch vrefn#branch vcm#branch
+* XSPICE cuts trtol to 1 once an A device is present, which tripled the
+* timepoints at every clock edge. Put it back to the analog default.
+set xtrtol=7
+let step = tclk/16
+tran $&step $&tstop
+let tend = time[length(time) - 1]
+if tend < 0.999*tstop
+  echo "mod_bench: transient stopped at $&tend s"
+  quit 1
+end
+
+* power over the 256 measured clocks, from the supply and the bench's references
+let tfrom = trelease + 0.75*tclk
+let tto   = tfrom + 256*tclk
+let pdd   = -v(vdd)*i(vdd)
+let pref  = -v(vrefp)*i(vrefp) - v(vrefn)*i(vrefn) - v(vcm)*i(vcm) + 5u*v(iref)
+meas tran p_supply avg pdd from=$&tfrom to=$&tto
+meas tran p_bench avg pref from=$&tfrom to=$&tto
+meas tran vdd_pin avg v(vdd) from=$&tfrom to=$&tto
+let input = v(vinp) - v(vinn)
+let reference = v(vrefp) - v(vrefn)
+meas tran vin_diff avg input from=$&tfrom to=$&tto
+meas tran vref_diff avg reference from=$&tfrom to=$&tto
+let power_uw = 1e6*(p_supply + p_bench)
+let supply_uw = 1e6*p_supply
+let bench_uw = 1e6*p_bench
+echo "power_uw = $&power_uw"
+echo "supply_uw = $&supply_uw"
+echo "bench_uw = $&bench_uw"
+echo "vdd_pin = $&vdd_pin" > mod_info.txt
+echo "vin_diff = $&vin_diff" >> mod_info.txt
+echo "vref_diff = $&vref_diff" >> mod_info.txt
+
+* per-clock record for the post script
+let v1 = v(xmod.v1p) - v(xmod.v1n)
+let v2 = v(xmod.v2p) - v(xmod.v2n)
+let clock = v(clk)
+let reset = v(rst)
+let dec1 = v(y1)
+let dec2 = v(y2)
+let bit0 = v(code0)
+let bit1 = v(code1)
+let bit2 = v(code2)
+set wr_singlescale
+set wr_vecnames
+wrdata mod_samples.txt clock reset v1 v2 dec1 dec2 bit0 bit1 bit2
+.endc

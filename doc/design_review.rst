@@ -1,0 +1,103 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    findings against the plan and their tests
+.. ------------------------------------------------------------------------------
+
+=====================
+firstcascade review
+=====================
+
+1. Findings
+===========
+
+The plan was worked through by hand and with an ideal model of the cascade
+before any circuit was drawn, and again in a second pass on the finished
+plan. The table below gives each case that held, with the change it made and
+the run that now covers it. A key in the last column with a colon is a row of
+``signoff/firstcascade.toml``; a key without one is on the pending list
+because its part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With OTA1 at 60 uW (12.5 uA per side), the full-scale step moves about
+       2 pC per side through Ci1 after a 0.5 V wrong-way kick of V1, and
+       slewing alone uses the whole 150 ns of settling at ss_hot.
+     - high
+     - OTA1 is sized for slewing by charge: 72 uA tail, 36 uA per output
+       branch, gm of at least 400 uS at ss_hot. Settling is budgeted as slew
+       time plus 6.9 time constants plus switch RC.
+     - ``spec:settle_h`` at every corner (bench ``int1_settle``, which also
+       prints the kick and its recovery)
+   * - R2
+     - A plain mean of 256 codes moves in 0.78 % steps and its end codes swing
+       it by up to 1.6 % for microvolt input changes, so two correct runs can
+       differ by more than the 1.5 % agreement limit.
+     - high
+     - The DC figures use a triangle weighting of the 256 codes after the
+       first rising CLK that follows the release of RST (two cascaded
+       128-code averages). The plain mean is printed beside it.
+     - ``spec:convert_h``, ``spec:convert_l``; ``tests/test_mod_post.py``
+       recovers 0.3 FS within 0.02 % from an ideal cascade
+   * - R3
+     - Minimum-length transmission gates at 0.60 V have almost no overdrive
+       at ss_cold and 1.08 V, adding up to 18 ns of RC in series with Cs1.
+     - medium
+     - Mid-rail switches use longer channels (the threshold of this PDK falls
+       with length), sized for at most 1 kohm at 0.60 V at ss_cold, with
+       their junctions counted in the summing-node parasitic.
+     - bench ``sw_ron``; ``spec:settle_h`` at ss_cold
+   * - R4
+     - If stage 2 is wired like stage 1 it integrates -E1, the first-order
+       error is doubled instead of cancelled (about 48 dB), and neither a DC
+       mean nor a model built from capacitor values shows it.
+     - medium
+     - The polarities are fixed: C2v samples V1 cross-coupled and the Y1
+       branch of stage 2 takes its rails swapped. The transistor run fits
+       both integrators' per-clock steps and prints the interstage gain and
+       the E1 weight with their signs.
+     - ``spec:interstage_gain``, ``spec:e1_match`` (bench ``mod_h``);
+       the model's fitted coefficients are pending (key ``model``)
+   * - R5
+     - With the folding PMOS and the NMOS sinks, OTA1's white noise is about
+       twice the input pair's, so the in-band total is 14 uV and the 84 dB
+       stretch row is missed at Cs1 = 3 pF.
+     - medium
+     - The noise budget takes the factor of 2. The stretch row is expected
+       0.4 dB short, and Cs1 = 4 pF is the step once measured noise confirms.
+     - ``spec:noise_h``; stretch row ``sndr_h_stretch`` (model, pending)
+   * - R6
+     - With 30 mV comparator offsets E1 reaches 1.2, and with Ci2 = 400 fF
+       stage 2 leaves its swing at -6 dBFS.
+     - medium
+     - Ci2 is 500 fF (a2 = 0.2), keeping c = 1. The largest stable input is
+       about -0.5 dBFS.
+     - ``spec:sndr_h_mismatch`` and an overload run (model, pending)
+   * - R7
+     - Released after 16 clocks, the switched-capacitor CMFB still leaves
+       about 110 mV of common-mode error, and a mode change does the same.
+     - medium
+     - RST is held for 64 clocks after power-up and after every mode change,
+       and every whole-modulator bench runs 64 reset clocks first.
+     - ``spec:startup``; ``mod_h`` and ``mod_l`` sequences; a mode-change
+       run (pending, key ``mode_change``)
+   * - R8
+     - With stage 2 dead (Y2 feedback reversed or open) the triangle mean
+       still lands within 0.6 % of the input, so ``convert_h`` passes while
+       the real SNDR is about 54 dB; crossing V1 and the Y1 selects between
+       the blocks also passes, at 48 dB.
+     - high
+     - ``mod_h`` samples V1, V2, Y1 and Y2 at every strobe and fits V2's
+       step to the other three. Rows of the project hold the interstage gain,
+       the E1 weight and the share of clocks on which Y2 follows the sign of
+       V2, and the cancelled code is compared with the algebra on the same
+       decisions.
+     - ``spec:interstage_gain``, ``spec:e1_match``, ``spec:y2_follows``,
+       ``spec:code_algebra``; ``tests/test_mod_post.py`` shows the dead and
+       crossed cases on an ideal cascade

@@ -1,0 +1,197 @@
+# ------------------------------------------------------------------------------
+# test_mod_post.py    code means and stage fits on known records
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+
+import cascade_record  # noqa: E402
+import fc_measure as fm  # noqa: E402
+import mod_post  # noqa: E402
+
+
+def figures(tmp_path, **options):
+    cascade_record.write_record(str(tmp_path), **options)
+    return mod_post.measure(str(tmp_path))
+
+
+# ==============================================================================
+# Ideal cascade
+# ==============================================================================
+
+def test_positive_input_is_recovered(tmp_path):
+    result = figures(tmp_path, x=0.3)
+    assert abs(result["mean_weighted_fs"] - 0.3) < 2e-4
+    assert result["error_pct"] < 0.02
+    assert result["code_mismatches"] == 0
+    assert result["interstage_gain"] == pytest.approx(1.0, abs=1e-6)
+    assert result["e1_match"] == pytest.approx(1.0, abs=1e-6)
+    assert result["a1_fit"] == pytest.approx(0.25, abs=1e-6)
+    assert result["y2_follow_pct"] == pytest.approx(100.0)
+
+
+def test_negative_input_keeps_its_sign(tmp_path):
+    result = figures(tmp_path, x=-0.3)
+    assert abs(result["mean_weighted_fs"] + 0.3) < 2e-4
+
+
+def test_half_input_reads_as_error(tmp_path):
+    cascade_record.write_record(str(tmp_path), x=0.15)
+    with open(tmp_path / "mod_info.txt", "w") as handle:
+        handle.write("vdd_pin = 1.2\nvin_diff = 0.18\nvref_diff = 0.6\n")
+    result = mod_post.measure(str(tmp_path))
+    assert result["error_pct"] == pytest.approx(15.0, abs=0.1)
+
+
+def test_plain_mean_is_printed_beside(tmp_path):
+    result = figures(tmp_path, x=0.3)
+    assert result["error_plain_pct"] > result["error_pct"]
+
+
+# ==============================================================================
+# Miswired stage 2
+# ==============================================================================
+
+def test_crossed_v1_shows_in_e1_match(tmp_path):
+    result = figures(tmp_path, v1_sign=-1.0)
+    assert result["e1_match"] == pytest.approx(-1.0, abs=0.05)
+    assert result["interstage_gain"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_crossed_v1_and_y1_show_in_gain(tmp_path):
+    result = figures(tmp_path, v1_sign=-1.0, y1_sign=-1.0)
+    assert result["interstage_gain"] == pytest.approx(-1.0, abs=0.05)
+
+
+def test_dead_second_stage_passes_the_mean_but_not_the_fit(tmp_path):
+    result = figures(tmp_path, y2_gain=0.0)
+    assert result["error_pct"] < 2.5
+    assert abs(result["interstage_gain"] - 1) > 0.5
+
+
+def test_stuck_decisions_cannot_be_fitted():
+    v = np.linspace(-0.1, 0.1, 64)
+    with pytest.raises(fm.MeasureError):
+        fm.fit_stages(v, v, np.sign(v + 1e-9), np.ones(64))
+
+
+def test_logic_one_clock_late_is_counted(tmp_path):
+    result = figures(tmp_path, logic_lag=2)
+    assert result["code_mismatches"] > 10
+
+
+def test_inverted_clock_breaks_the_fit(tmp_path):
+    cascade_record.write_record(str(tmp_path))
+    path = tmp_path / "mod_samples.txt"
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 1] = 1.2 - data[:, 1]
+    np.savetxt(path, data, header="time clock reset v1 v2 dec1 dec2 bit0 bit1 bit2", comments="")
+    try:
+        result = mod_post.measure(str(tmp_path))
+    except fm.MeasureError:
+        return
+    assert result["code_mismatches"] > 10 or abs(result["interstage_gain"] - 1) > 0.05
+
+
+# ==============================================================================
+# Missing and garbled input
+# ==============================================================================
+
+def test_missing_record_fails(tmp_path, capsys):
+    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_garbled_line_fails(tmp_path):
+    cascade_record.write_record(str(tmp_path))
+    with open(tmp_path / "mod_samples.txt", "a") as handle:
+        handle.write("1e-3 0.0 0.0 nan 0 0 0 0 0 0\n")
+    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path)]) == 1
+
+
+def test_short_line_fails(tmp_path):
+    cascade_record.write_record(str(tmp_path))
+    with open(tmp_path / "mod_samples.txt", "a") as handle:
+        handle.write("1e-3 0.0 0.0\n")
+    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path)]) == 1
+
+
+def test_missing_info_fails(tmp_path):
+    cascade_record.write_record(str(tmp_path))
+    with open(tmp_path / "mod_info.txt", "w") as handle:
+        handle.write("vdd_pin = 1.2\nvin_diff = 0.18\n")
+    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path)]) == 1
+
+
+def test_short_run_fails(tmp_path):
+    cascade_record.write_record(str(tmp_path), clocks=200)
+    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path)]) == 1
+
+
+def test_success_prints_every_figure(tmp_path, capsys):
+    cascade_record.write_record(str(tmp_path))
+    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    for name in ("error_pct", "error_plain_pct", "interstage_gain", "e1_match", "code_mismatches"):
+        assert f"\n{name} = " in "\n" + printed
+
+
+# ==============================================================================
+# Pieces
+# ==============================================================================
+
+def test_triangle_weights():
+    weights = fm.triangle_weights(256)
+    assert weights.sum() == pytest.approx(1.0)
+    assert weights[127] == weights[128] == weights.max()
+    assert weights[0] == weights[-1] == pytest.approx(1 / 16512)
+    with pytest.raises(fm.MeasureError):
+        fm.triangle_weights(255)
+
+
+def test_weighted_mean_of_a_ramp_is_its_middle():
+    ramp = np.arange(256, dtype=float)
+    assert fm.weighted_mean(ramp) == pytest.approx(127.5)
+    assert fm.weighted_mean(ramp[::-1]) == pytest.approx(127.5)
+    with pytest.raises(fm.MeasureError):
+        fm.weighted_mean(ramp[:100])
+
+
+def test_decode_code():
+    one, zero = np.array([1]), np.array([0])
+    assert fm.decode_code([one, one, zero])[0] == 3
+    assert fm.decode_code([one, zero, zero])[0] == 1
+    assert fm.decode_code([one, one, one])[0] == -1
+    assert fm.decode_code([one, zero, one])[0] == -3
+    with pytest.raises(fm.MeasureError):
+        fm.decode_code([zero, one, zero])
+    with pytest.raises(fm.MeasureError):
+        fm.decode_code([one, one])
+
+
+def test_logic_level_rejects_a_middle_value():
+    assert list(fm.logic_level([0.05, 1.15], 1.2)) == [0, 1]
+    with pytest.raises(fm.MeasureError):
+        fm.logic_level([0.6], 1.2)
+
+
+def test_crossings_tell_edges_apart():
+    time = np.linspace(0, 4, 401)
+    square = np.where((time % 2) < 1, 1.0, 0.0)
+    rising = fm.crossings(time, square, 0.5, rising=True)
+    falling = fm.crossings(time, square, 0.5, rising=False)
+    assert np.allclose(rising, [1.995, 3.995], atol=1e-6)
+    assert np.allclose(falling, [0.995, 2.995], atol=1e-6)
+
+
+def test_cancel_algebra():
+    y1 = np.array([1, -1, 1, 1])
+    y2 = np.array([-1, 1, 1, -1])
+    assert list(fm.cancel(y1, y2)) == [1 - 1 - 1, -1 - 1 + 1, 1 + 1 + 1]

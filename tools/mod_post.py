@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# mod_post.py    DC conversion figures of a modulator transient
+# ------------------------------------------------------------------------------
+"""Reads mod_samples.txt and mod_info.txt from the run folder and prints the
+figures of the whole-modulator benches as name = number."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fc_measure as fm  # noqa: E402
+
+COLUMNS = ["time", "clock", "reset", "v1", "v2", "dec1", "dec2", "bit0", "bit1", "bit2"]
+INFO = ["vdd_pin", "vin_diff", "vref_diff"]
+
+# fc_cancel captures the decision of the last strobe before each rising edge,
+# and the code after that edge is Y1 of the strobe before it minus its Y2 step.
+LOGIC_LAG = 1
+
+# Each fitted figure must come from at least this many clocks after reset
+MIN_FIT_CLOCKS = 200
+
+
+def read_info(path):
+    values = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                if not line.strip():
+                    continue
+                name, equals, value = line.partition("=")
+                if not equals:
+                    raise fm.MeasureError(f"{path}: unreadable line {line.strip()!r}")
+                values[name.strip().lower()] = float(value)
+    except OSError as error:
+        raise fm.MeasureError(f"cannot read {path}: {error}") from error
+    except ValueError as error:
+        raise fm.MeasureError(f"{path}: {error}") from error
+    for name in INFO:
+        if name not in values:
+            raise fm.MeasureError(f"{path} has no {name}")
+    return values
+
+
+def measure(folder):
+    record = fm.load_record(os.path.join(folder, "mod_samples.txt"), COLUMNS)
+    info = read_info(os.path.join(folder, "mod_info.txt"))
+    time, high = record["time"], info["vdd_pin"]
+    half = high / 2
+
+    releases = fm.crossings(time, record["reset"], half, rising=False)
+    if len(releases) != 1:
+        raise fm.MeasureError(f"RST falls {len(releases)} times, not once")
+    release = releases[0]
+    rising = fm.crossings(time, record["clock"], half, rising=True)
+    falling = fm.crossings(time, record["clock"], half, rising=False)
+    if len(rising) < 8:
+        raise fm.MeasureError("too few clock edges")
+    period = float(np.median(np.diff(rising)))
+
+    # codes after the first rising edge that follows the release
+    edges = rising[rising > release]
+    if len(edges) < fm.WINDOW:
+        raise fm.MeasureError(f"only {len(edges)} rising edges after reset")
+    edges = edges[:fm.WINDOW]
+    bits = [fm.logic_level(fm.sample(time, record[f"bit{bit}"], edges + period / 4), high)
+            for bit in range(fm.CODE_BITS)]
+    codes = fm.decode_code(bits)
+
+    # stage samples at each strobe after the release
+    strobes = falling[(falling > release) & (falling + period / 4 < time[-1])]
+    if len(strobes) < MIN_FIT_CLOCKS:
+        raise fm.MeasureError(f"only {len(strobes)} strobes after reset")
+    v1 = fm.sample(time, record["v1"], strobes - period / 32)
+    v2 = fm.sample(time, record["v2"], strobes - period / 32)
+    y1 = 2 * fm.logic_level(fm.sample(time, record["dec1"], strobes + period / 4), high) - 1
+    y2 = 2 * fm.logic_level(fm.sample(time, record["dec2"], strobes + period / 4), high) - 1
+    fit = fm.fit_stages(v1, v2, y1, y2)
+
+    # logic against the algebra on the same decisions
+    expected = fm.cancel(y1, y2)
+    decided = np.searchsorted(strobes, edges) - 1 - LOGIC_LAG
+    usable = (decided >= 0) & (decided < len(expected))
+    if usable.sum() < fm.WINDOW // 2:
+        raise fm.MeasureError("too few codes line up with the strobes")
+    mismatches = int(np.sum(codes[usable] != expected[decided[usable]]))
+
+    x = info["vin_diff"] / info["vref_diff"]
+    weighted = fm.weighted_mean(codes)
+    plain = fm.plain_mean(codes)
+    figures = {
+        "input_fs": x,
+        "mean_weighted_fs": weighted,
+        "mean_plain_fs": plain,
+        "error_pct": 100 * abs(weighted - x),
+        "error_plain_pct": 100 * abs(plain - x),
+        "code_mismatches": mismatches,
+        "a1_fit": -fit["kd"] / info["vref_diff"],
+    }
+    for name in ("interstage_gain", "e1_match", "y2_follow_pct", "fit1_rms_mv", "fit2_rms_mv"):
+        figures[name] = fit[name]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--mode", choices=["h", "l"], required=True)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        figures = measure(args.folder)
+        lines = [fm.format_figure(name, value) for name, value in figures.items()]
+    except fm.MeasureError as error:
+        print(f"mod_post ({args.mode}): {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# noise_post.py    input-referred noise estimate of integrator 1
+# ------------------------------------------------------------------------------
+"""Estimate the in-band input-referred noise of the first integrator, mode H.
+
+ngspice has no periodic noise analysis, so this is an estimate built from a
+.noise run of OTA1 at its operating point and an .ac run of the integrating
+phase:
+
+    v^2 = 4kT/(OSR Cs1) + (1 + Cp/Cs1)^2 [ int S(f) df over 10 Hz..8 kHz
+                                           + S_white f_nbw / OSR ]
+
+with S the differential input-referred density of OTA1, S_white = S(fs/2),
+f_nbw = (pi/2) beta GBW, and Cp the summing-node parasitic that makes up the
+measured beta beside Cs1 and Ci1.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+BOLTZMANN = 1.380649e-23
+OSR = 128
+FS_HZ = 2.048e6
+BAND_HZ = (10.0, 8e3)
+
+# cap_cmim at the typical corner: area and perimeter densities
+CMIM_AREA_F_PER_UM2 = 1.5e-15
+CMIM_PERIMETER_F_PER_UM = 40e-18
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class PostError(Exception):
+    pass
+
+
+# ==============================================================================
+# Inputs
+# ==============================================================================
+
+def read_density(path):
+    """(frequency, V/sqrt(Hz)) pairs from a two-column wrdata file, ascending."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise PostError(f"cannot read {path}: {error}")
+    points = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise PostError(f"{path}:{number}: expected frequency and density, got {line!r}")
+        try:
+            frequency, density = float(words[0]), float(words[1])
+        except ValueError:
+            raise PostError(f"{path}:{number}: not a number: {line!r}")
+        if not (math.isfinite(frequency) and math.isfinite(density)) or frequency <= 0 or density <= 0:
+            raise PostError(f"{path}:{number}: frequency and density must be positive and finite: {line!r}")
+        points.append((frequency, density))
+    if len(points) < 2:
+        raise PostError(f"{path}: fewer than two points")
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise PostError(f"{path}: frequencies do not ascend")
+    return points
+
+
+def read_measure(log_path, name):
+    """The last 'name = number' that the deck's log holds."""
+    try:
+        text = Path(log_path).read_text()
+    except OSError as error:
+        raise PostError(f"cannot read {log_path}: {error}")
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if not found:
+        raise PostError(f"{log_path}: no value of {name}")
+    if not re.fullmatch(NUMBER, found[-1]):
+        raise PostError(f"{log_path}: {name} = {found[-1]} is not a number")
+    return float(found[-1])
+
+
+def cmim_farads(width_um, length_um):
+    return CMIM_AREA_F_PER_UM2 * width_um * length_um + CMIM_PERIMETER_F_PER_UM * 2 * (width_um + length_um)
+
+
+def capacitor_sum(text, prefix):
+    """Total cap_cmim capacitance of the instances whose names start with prefix."""
+    total, count = 0.0, 0
+    pattern = rf"(?im)^(x{prefix}\w*)\s+\S+\s+\S+\s+cap_cmim\b(.*)$"
+    for name, tail in re.findall(pattern, text):
+        sizes = dict(re.findall(r"(?i)\b([wl])\s*=\s*([\d.]+(?:e-?\d+)?)u\b", tail))
+        sizes = {key.lower(): float(value) for key, value in sizes.items()}
+        if set(sizes) != {"w", "l"}:
+            raise PostError(f"{name}: cannot read w and l in microns from {tail.strip()!r}")
+        total += cmim_farads(sizes["w"], sizes["l"])
+        count += 1
+    return total, count
+
+
+def network_capacitors(folder):
+    """Cs1 and Ci1 of one half, from fc_sc1 in cells.spice, else from the deck."""
+    cells = folder / "cells.spice"
+    sources = []
+    if cells.exists():
+        text = cells.read_text()
+        body = re.search(r"(?ims)^\.subckt\s+fc_sc1\b.*?^\.ends\b", text)
+        if body:
+            sources.append((f"{cells} (fc_sc1)", body[0]))
+    deck = folder / "run.sp"
+    if not sources and deck.exists():
+        sources.append((str(deck), deck.read_text()))
+    if not sources:
+        raise PostError(f"{folder}: neither fc_sc1 in cells.spice nor a deck to read Cs1 from")
+    where, text = sources[0]
+    sampling, sampling_count = capacitor_sum(text, "cs")
+    integrating, integrating_count = capacitor_sum(text, "ci")
+    for label, count in (("XCS", sampling_count), ("XCI", integrating_count)):
+        if count == 0 or count % 2:
+            raise PostError(f"{where}: {count} {label} capacitors, expected an equal number on each half")
+    return sampling / 2, integrating / 2, where
+
+
+# ==============================================================================
+# Spectrum
+# ==============================================================================
+
+def power_at(points, frequency):
+    """S(f) in V^2/Hz, interpolated log-log between the points around f."""
+    for (f1, d1), (f2, d2) in zip(points, points[1:]):
+        if f1 <= frequency <= f2:
+            slope = math.log(d2 / d1) / math.log(f2 / f1)
+            return (d1 * (frequency / f1) ** slope) ** 2
+    raise PostError(f"{frequency:g} Hz lies outside the noise run ({points[0][0]:g} to {points[-1][0]:g} Hz)")
+
+
+def band_power(points, low, high):
+    """Integral of S(f) df from low to high, exact for a power law on each segment."""
+    if low < points[0][0] or high > points[-1][0]:
+        raise PostError(f"the band {low:g} to {high:g} Hz is not covered by the noise run")
+    grid = [low] + [f for f, _ in points if low < f < high] + [high]
+    total = 0.0
+    for f1, f2 in zip(grid, grid[1:]):
+        s1, s2 = power_at(points, f1), power_at(points, f2)
+        exponent = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(exponent + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (exponent + 1) * ((f2 / f1) ** (exponent + 1) - 1)
+    return total
+
+
+# ==============================================================================
+# Estimate
+# ==============================================================================
+
+def estimate(folder, temperature_c):
+    folder = Path(folder)
+    points = read_density(folder / "noise_psd.txt")
+    beta = read_measure(folder / "run.log", "beta")
+    gbw_hz = read_measure(folder / "run.log", "gbw_hz")
+    if not 0 < beta < 1:
+        raise PostError(f"beta = {beta} lies outside 0..1")
+    if gbw_hz <= 0:
+        raise PostError(f"gbw_hz = {gbw_hz} is not positive")
+    sampling, integrating, where = network_capacitors(folder)
+
+    # Cp is what the measured beta leaves beside Cs1 and Ci1: the OTA input,
+    # the switch junctions and the wiring at the summing node.
+    parasitic = integrating / beta - integrating - sampling
+    if parasitic < 0:
+        raise PostError(f"beta = {beta} is larger than Ci1/(Ci1 + Cs1) from {where}")
+
+    kelvin = temperature_c + 273.15
+    ktc = 4 * BOLTZMANN * kelvin / (OSR * sampling)
+    gain = (1 + parasitic / sampling) ** 2
+    in_band = gain * band_power(points, *BAND_HZ)
+    bandwidth = math.pi / 2 * beta * gbw_hz
+    aliased = gain * power_at(points, FS_HZ / 2) * bandwidth / OSR
+    return {
+        "noise_uv": math.sqrt(ktc + in_band + aliased) * 1e6,
+        "ktc_uv": math.sqrt(ktc) * 1e6,
+        "flicker_uv": math.sqrt(in_band) * 1e6,
+        "white_uv": math.sqrt(aliased) * 1e6,
+        "cs1_ff": sampling * 1e15,
+        "cp_ff": parasitic * 1e15,
+        "gbw_hz": gbw_hz,
+        "beta": beta,
+    }
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        print(f"noise_post: {missing.args[0]} is not set", file=sys.stderr)
+        return 1
+    except ValueError:
+        print(f"noise_post: SIGNOFF_TEMP = {os.environ['SIGNOFF_TEMP']!r} is not a number", file=sys.stderr)
+        return 1
+    try:
+        figures = estimate(folder, temperature)
+    except PostError as error:
+        print(f"noise_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
