@@ -6,6 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/fc_cancel.vvp
+REPLAY  := build/cosim/fc_cancel_replay.vvp
 
 .PHONY: all cosim run test signoff clean
 
@@ -15,11 +16,15 @@ all: cosim
 # Cancellation logic for the transistor benches
 # ==============================================================================
 
-cosim: $(COSIM)
+cosim: $(COSIM) $(REPLAY)
 
 $(COSIM): rtl/fc_cancel.sv benches/cosim/fc_cancel_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -o $@ -s fc_cancel_cosim $^
+
+$(REPLAY): rtl/fc_cancel.sv benches/cosim/fc_cancel_replay.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s fc_cancel_replay $^
 
 # ==============================================================================
 # Main job, tests and sign-off

@@ -28,8 +28,13 @@ firstcascade first-integrator settling after a full-scale step
 * Supply, references and bias current
 * ==============================================================================
 
+* The supply pin is decoupled by 1 nF, as on a board. Without it the clock
+* drivers' current spikes on the bare 50 ohm node stop ngspice with a
+* timestep too small.
+
 Vdd    vdd_src  0 {vdd}
 Rdd    vdd_src  vdd 50
+Cdd    vdd      0   1n
 Vrefp  refp_src 0 0.9
 Rrefp  refp_src vrefp 100
 Vrefn  refn_src 0 0.3
@@ -102,7 +107,7 @@ Cw_v1n v1n 0 20f
 save v1p v1n clk p2d vinp vinn vrefp vrefn
 
 * normal clock
-tran 1n $&tstop 0 5n
+tran 1n $&tstop 0 2n
 if length(time) < 100
   echo "int1_settle: transient did not run"
   quit 1
@@ -134,7 +139,7 @@ alterparam stretch = 10
 reset
 let tstop_slow = tstep + 11*tclk/2 + 20n
 set tstop_slow = "$&tstop_slow"
-tran 1n $tstop_slow 0 5n
+tran 1n $tstop_slow 0 2n
 let v1 = v(v1p) - v(v1n)
 meas tran t_p1_slow when v(clk)=$&vhalf fall=1 td=$&tstep
 meas tran t_p2d_slow when v(p2d)=$&vhalf rise=1 td=$&tstep

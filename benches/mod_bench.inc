@@ -9,7 +9,7 @@
 * Trapezoidal integration at the default tolerance here, because gear at
 * reltol=1e-4 took over an hour for the 322 clocks of this bench. An abstol
 * of 10 pA stops the timestep collapsing on the supply node at clock edges.
-.option method=trap reltol=1e-3 abstol=1e-11
+.option method=gear reltol=5e-4
 
 .param tclk    = {1/fclk}
 .param trelease = {64.25*tclk}

@@ -23,8 +23,13 @@ firstcascade integrator common mode after power-up in reset
 * Supply, references and bias current
 * ==============================================================================
 
+* The supply pin is decoupled by 1 nF, as on a board. Without it the clock
+* drivers' current spikes on the bare 50 ohm node stop ngspice with a
+* timestep too small.
+
 Vdd    vdd_src  0 pwl(0 0 {tramp} {vdd})
 Rdd    vdd_src  vdd 50
+Cdd    vdd      0   1n
 Vrefp  refp_src 0 pwl(0 0 {tramp} 0.9)
 Rrefp  refp_src vrefp 100
 Vrefn  refn_src 0 pwl(0 0 {tramp} 0.3)
@@ -92,7 +97,7 @@ Cw_v2n v2n 0 8f
 
 .control
 save v1p v1n v2p v2n vcm
-tran 1n $&tstop 0 5n
+tran 1n $&tstop 0 2n
 if length(time) < 100
   echo "startup: transient did not run"
   quit 1

@@ -4,8 +4,9 @@
 
 * Each phase line drives the transmission-gate switches of both integrators,
 * about 0.3 pF of gate and wire. The non-overlap gap and the early-to-late
-* delay come from rppd-cmim delays, because an RC delay moves with process
-* and supply far less than a gate delay does.
+* delay come from chains of six long-channel inverters. An rppd-cmim delay would
+* move less with process, but its slow ramp into the next gate stopped the
+* whole-modulator transient with a timestep too small at every few clocks.
 
 .subckt fc_clockgen CLK P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD VSS
 
@@ -41,9 +42,19 @@ XM20 P1B B1  VSS VSS sg13_lv_nmos w=4u   l=0.13u ng=2      $ as XM18
 XM21 P1B B1  VDD VDD sg13_lv_pmos w=8u   l=0.13u ng=4      $ as XM19
 
 * early-to-late delay
-XR1  B1  R1  VSS rppd w=0.5u l=63u                         $ 33 kohm with XC1 gives 0.69 RC = 2.3 ns
-XC1  R1  VSS cap_cmim w=8u l=8u                            $ 96 fF
-XM22 D1A R1  VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ small, so the slow ramp draws little current
+XD1NA L1A  B1   VSS VSS sg13_lv_nmos w=0.3u l=1u   $ long channel, about 0.35 ns a stage at ff_cold
+XD1PA L1A  B1   VDD VDD sg13_lv_pmos w=0.6u l=1u   $ twice the NMOS width
+XD1NB L1B  L1A  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD1NA
+XD1PB L1B  L1A  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD1PA
+XD1NC L1C  L1B  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD1NA
+XD1PC L1C  L1B  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD1PA
+XD1ND L1D  L1C  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD1NA
+XD1PD L1D  L1C  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD1PA
+XD1NE L1E  L1D  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD1NA
+XD1PE L1E  L1D  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD1PA
+XD1NF R1   L1E  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD1NA
+XD1PF R1   L1E  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD1PA
+XM22 D1A R1  VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ small, a light load on the delay
 XM23 D1A R1  VDD VDD sg13_lv_pmos w=1u   l=0.13u           $ twice XM22 for a mid-rail threshold
 XM24 D1B D1A VSS VSS sg13_lv_nmos w=1u   l=0.13u           $ predriver as XM16
 XM25 D1B D1A VDD VDD sg13_lv_pmos w=2u   l=0.13u           $ as XM17
@@ -57,8 +68,18 @@ XM29 P1DB D1B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4       $ as XM19
 * non-overlap feedback
 * Taken from the loaded P1DB line, the last of phase 1 to switch off, so the
 * gap includes its own edge.
-XR2  P1DB R2  VSS rppd w=0.5u l=63u                        $ as XR1
-XC2  R2  VSS cap_cmim w=8u l=8u                            $ as XC1
+XD2NA L2A  P1DB VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD1NA
+XD2PA L2A  P1DB VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD1PA
+XD2NB L2B  L2A  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD2NA
+XD2PB L2B  L2A  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD2PA
+XD2NC L2C  L2B  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD2NA
+XD2PC L2C  L2B  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD2PA
+XD2ND L2D  L2C  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD2NA
+XD2PD L2D  L2C  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD2PA
+XD2NE L2E  L2D  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD2NA
+XD2PE L2E  L2D  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD2PA
+XD2NF R2   L2E  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD2NA
+XD2PF R2   L2E  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD2PA
 XM30 FB1 R2  VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ as XM22
 XM31 FB1 R2  VDD VDD sg13_lv_pmos w=1u   l=0.13u           $ as XM23
 
@@ -85,8 +106,18 @@ XM50 P2B B2  VSS VSS sg13_lv_nmos w=4u   l=0.13u ng=2      $ as XM20
 XM51 P2B B2  VDD VDD sg13_lv_pmos w=8u   l=0.13u ng=4      $ as XM21
 
 * early-to-late delay
-XR3  B2  R3  VSS rppd w=0.5u l=63u                         $ as XR1
-XC3  R3  VSS cap_cmim w=8u l=8u                            $ as XC1
+XD3NA L3A  B2   VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD1NA
+XD3PA L3A  B2   VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD1PA
+XD3NB L3B  L3A  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD3NA
+XD3PB L3B  L3A  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD3PA
+XD3NC L3C  L3B  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD3NA
+XD3PC L3C  L3B  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD3PA
+XD3ND L3D  L3C  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD3NA
+XD3PD L3D  L3C  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD3PA
+XD3NE L3E  L3D  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD3NA
+XD3PE L3E  L3D  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD3PA
+XD3NF R3   L3E  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD3NA
+XD3PF R3   L3E  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD3PA
 XM52 D2A R3  VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ as XM22
 XM53 D2A R3  VDD VDD sg13_lv_pmos w=1u   l=0.13u           $ as XM23
 XM54 D2B D2A VSS VSS sg13_lv_nmos w=1u   l=0.13u           $ as XM24
@@ -99,8 +130,18 @@ XM58 P2DB D2B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2       $ as XM28
 XM59 P2DB D2B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4       $ as XM29
 
 * non-overlap feedback
-XR4  P2DB R4  VSS rppd w=0.5u l=63u                        $ as XR2
-XC4  R4  VSS cap_cmim w=8u l=8u                            $ as XC2
+XD4NA L4A  P2DB VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD1NA
+XD4PA L4A  P2DB VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD1PA
+XD4NB L4B  L4A  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD4NA
+XD4PB L4B  L4A  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD4PA
+XD4NC L4C  L4B  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD4NA
+XD4PC L4C  L4B  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD4PA
+XD4ND L4D  L4C  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD4NA
+XD4PD L4D  L4C  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD4PA
+XD4NE L4E  L4D  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD4NA
+XD4PE L4E  L4D  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD4PA
+XD4NF R4   L4E  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD4NA
+XD4PF R4   L4E  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD4PA
 XM60 FB2 R4  VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ as XM30
 XM61 FB2 R4  VDD VDD sg13_lv_pmos w=1u   l=0.13u           $ as XM31
 

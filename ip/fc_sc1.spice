@@ -16,7 +16,7 @@
 * 1.08 V.
 .subckt fc_sc1_swmid A B ON ONB VDD VSS
 XMN A ON  B VSS sg13_lv_nmos w=24u l=0.5u ng=4     $ about 0.7 kohm at 0.6 V at ss_cold with XMP
-XMP A ONB B VDD sg13_lv_pmos w=10u l=0.3u ng=2     $ adds a third of the conductance, and carries the kick
+XMP A ONB B VDD sg13_lv_pmos w=10u l=0.3u ng=2     $ conducts near VDD, where XMN fails during the kick
 .ends fc_sc1_swmid
 
 .subckt fc_sc1_swrefp A B ON ONB VDD VSS
@@ -25,14 +25,14 @@ XMN A ON  B VSS sg13_lv_nmos w=1u  l=0.13u         $ nearly off at 0.9 V, minimu
 .ends fc_sc1_swrefp
 
 .subckt fc_sc1_swrefn A B ON ONB VDD VSS
-XMN A ON  B VSS sg13_lv_nmos w=8u  l=0.13u ng=2    $ 0.3 V gives 0.8 V of gate drive, about 0.4 kohm
+XMN A ON  B VSS sg13_lv_nmos w=8u  l=0.13u ng=2    $ 0.3 V gives 0.8 V of gate drive, about 0.3 kohm
 XMP A ONB B VDD sg13_lv_pmos w=1u  l=0.13u         $ nearly off at 0.3 V, minimum
 .ends fc_sc1_swrefn
 
 * Common-mode refresh switches charge 100 fF, so a few kohm is plenty and
 * small gates keep charge injection off the CMFB node.
 .subckt fc_sc1_swcm A B ON ONB VDD VSS
-XMN A ON  B VSS sg13_lv_nmos w=2u  l=0.5u          $ long channel for mid-rail, about 8 kohm
+XMN A ON  B VSS sg13_lv_nmos w=2u  l=0.5u          $ long channel for mid-rail, about 10 kohm
 XMP A ONB B VDD sg13_lv_pmos w=2u  l=0.3u          $ as XMN
 .ends fc_sc1_swcm
 

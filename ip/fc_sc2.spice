@@ -14,8 +14,8 @@
 * Longer channels for mid-rail, as in fc_sc1. These charge 600 fF at most, so
 * they are smaller than stage 1's and still within 1 kohm at ss_cold.
 .subckt fc_sc2_swmid A B ON ONB VDD VSS
-XMN A ON  B VSS sg13_lv_nmos w=20u l=0.5u ng=4     $ about 0.85 kohm at 0.6 V at ss_cold with XMP
-XMP A ONB B VDD sg13_lv_pmos w=8u  l=0.3u ng=2     $ a third of the conductance, carries the kick
+XMN A ON  B VSS sg13_lv_nmos w=20u l=0.5u ng=4     $ about 0.9 kohm at 0.6 V at ss_cold with XMP
+XMP A ONB B VDD sg13_lv_pmos w=8u  l=0.3u ng=2     $ conducts near VDD, where XMN fails during the kick
 .ends fc_sc2_swmid
 
 .subckt fc_sc2_swrefp A B ON ONB VDD VSS
@@ -29,7 +29,7 @@ XMP A ONB B VDD sg13_lv_pmos w=0.5u l=0.13u        $ nearly off at 0.3 V, minimu
 .ends fc_sc2_swrefn
 
 .subckt fc_sc2_swcm A B ON ONB VDD VSS
-XMN A ON  B VSS sg13_lv_nmos w=2u  l=0.5u          $ long channel for mid-rail, about 8 kohm
+XMN A ON  B VSS sg13_lv_nmos w=2u  l=0.5u          $ long channel for mid-rail, about 10 kohm
 XMP A ONB B VDD sg13_lv_pmos w=2u  l=0.3u          $ as XMN
 .ends fc_sc2_swcm
 

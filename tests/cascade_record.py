@@ -35,7 +35,7 @@ def run_cascade(x, clocks, reset_clocks, v1_sign=1.0, y1_sign=1.0, y2_gain=1.0, 
 
 
 def write_record(folder, x=0.3, clocks=330, reset_clocks=64, period=1 / 2.048e6,
-                 vdd=1.2, logic_lag=1, code_override=None, **faults):
+                 vdd=1.2, **faults):
     """Stepwise waveforms as a deck writes them, with mod_info.txt beside."""
     v1, v2, y1, y2 = run_cascade(x, clocks, reset_clocks, **faults)
     steps = clocks * POINTS
@@ -56,19 +56,28 @@ def write_record(folder, x=0.3, clocks=330, reset_clocks=64, period=1 / 2.048e6,
     dec1 = np.where(y1[last] > 0, vdd, 0.0)
     dec2 = np.where(y2[last] > 0, vdd, 0.0)
 
-    # code after rising edge k uses strobes k - 1 and k - 2
-    codes = np.full(clocks, -1)
-    for k in range(2 + logic_lag, clocks):
-        j = k - 1 - logic_lag
-        if (k - 1) * period > release:
-            codes[k] = y1[j] - y2[j + 1] + y2[j]
-    if code_override is not None:
-        codes = code_override(codes)
-    word = codes[clock] & 0b111
-    bits = [np.where((word >> b) & 1, vdd, 0.0) for b in range(3)]
-
-    columns = [time, clk, rst, out1, out2, dec1, dec2] + bits
-    names = "time clock reset v1 v2 dec1 dec2 bit0 bit1 bit2"
+    columns = [time, clk, rst, out1, out2, dec1, dec2]
+    names = "time clock reset v1 v2 dec1 dec2"
     np.savetxt(f"{folder}/mod_samples.txt", np.column_stack(columns), header=names, comments="")
     with open(f"{folder}/mod_info.txt", "w") as handle:
         handle.write(f"vdd_pin = {vdd}\nvin_diff = {x * VREF}\nvref_diff = {VREF}\n")
+
+
+def weight(bit):
+    return 1 if bit else -1
+
+
+def replay_model(levels, lag=0):
+    """fc_cancel's registers in Python, optionally some edges late."""
+    y1_last = y2_last = 0
+    codes = []
+    for reset_n, y1, y2 in levels:
+        if reset_n:
+            code = weight(y1_last) - weight(y2) + weight(y2_last)
+            y1_last, y2_last = y1, y2
+        else:
+            y1_last = y2_last = 0
+            code = -1
+        codes.append(code)
+    codes = [-1] * lag + codes[:len(codes) - lag]
+    return np.array(codes)

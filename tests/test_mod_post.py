@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -17,9 +18,21 @@ import fc_measure as fm  # noqa: E402
 import mod_post  # noqa: E402
 
 
-def figures(tmp_path, **options):
+ROOT = os.path.join(HERE, "..")
+
+
+def figures(tmp_path, lag=0, **options):
     cascade_record.write_record(str(tmp_path), **options)
-    return mod_post.measure(str(tmp_path))
+    return mod_post.measure(str(tmp_path), replay=lambda levels: cascade_record.replay_model(levels, lag))
+
+
+@pytest.fixture(scope="module")
+def replay_program(tmp_path_factory):
+    program = str(tmp_path_factory.mktemp("cosim") / "fc_cancel_replay.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", program, "-s", "fc_cancel_replay",
+                    os.path.join(ROOT, "benches", "cosim", "fc_cancel_replay.sv"),
+                    os.path.join(ROOT, "rtl", "fc_cancel.sv")], check=True)
+    return program
 
 
 # ==============================================================================
@@ -42,11 +55,28 @@ def test_negative_input_keeps_its_sign(tmp_path):
     assert abs(result["mean_weighted_fs"] + 0.3) < 2e-4
 
 
+def test_rtl_replay_matches_the_algebra(tmp_path, replay_program):
+    cascade_record.write_record(str(tmp_path), x=0.3)
+    result = mod_post.measure(str(tmp_path), replay=lambda levels: mod_post.replay_vvp(levels, replay_program))
+    assert result["code_mismatches"] == 0
+    assert abs(result["mean_weighted_fs"] - 0.3) < 2e-4
+
+
+def test_rtl_replay_rejects_a_garbled_level(replay_program):
+    with pytest.raises(fm.MeasureError):
+        mod_post.replay_vvp([(1, 2, 0)], replay_program)
+
+
+def test_missing_replay_program_fails(tmp_path):
+    with pytest.raises(fm.MeasureError):
+        mod_post.replay_vvp([(1, 1, 0)], str(tmp_path / "none.vvp"))
+
+
 def test_half_input_reads_as_error(tmp_path):
     cascade_record.write_record(str(tmp_path), x=0.15)
     with open(tmp_path / "mod_info.txt", "w") as handle:
         handle.write("vdd_pin = 1.2\nvin_diff = 0.18\nvref_diff = 0.6\n")
-    result = mod_post.measure(str(tmp_path))
+    result = mod_post.measure(str(tmp_path), replay=cascade_record.replay_model)
     assert result["error_pct"] == pytest.approx(15.0, abs=0.1)
 
 
@@ -83,7 +113,7 @@ def test_stuck_decisions_cannot_be_fitted():
 
 
 def test_logic_one_clock_late_is_counted(tmp_path):
-    result = figures(tmp_path, logic_lag=2)
+    result = figures(tmp_path, lag=1)
     assert result["code_mismatches"] > 10
 
 
@@ -92,9 +122,9 @@ def test_inverted_clock_breaks_the_fit(tmp_path):
     path = tmp_path / "mod_samples.txt"
     data = np.loadtxt(path, skiprows=1)
     data[:, 1] = 1.2 - data[:, 1]
-    np.savetxt(path, data, header="time clock reset v1 v2 dec1 dec2 bit0 bit1 bit2", comments="")
+    np.savetxt(path, data, header="time clock reset v1 v2 dec1 dec2", comments="")
     try:
-        result = mod_post.measure(str(tmp_path))
+        result = mod_post.measure(str(tmp_path), replay=cascade_record.replay_model)
     except fm.MeasureError:
         return
     assert result["code_mismatches"] > 10 or abs(result["interstage_gain"] - 1) > 0.05
@@ -104,40 +134,40 @@ def test_inverted_clock_breaks_the_fit(tmp_path):
 # Missing and garbled input
 # ==============================================================================
 
-def test_missing_record_fails(tmp_path, capsys):
-    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path)]) == 1
+def test_missing_record_fails(tmp_path, capsys, replay_program):
+    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path), "--replay", replay_program]) == 1
     assert "cannot read" in capsys.readouterr().err
 
 
-def test_garbled_line_fails(tmp_path):
+def test_garbled_line_fails(tmp_path, replay_program):
     cascade_record.write_record(str(tmp_path))
     with open(tmp_path / "mod_samples.txt", "a") as handle:
         handle.write("1e-3 0.0 0.0 nan 0 0 0 0 0 0\n")
-    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path)]) == 1
+    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path), "--replay", replay_program]) == 1
 
 
-def test_short_line_fails(tmp_path):
+def test_short_line_fails(tmp_path, replay_program):
     cascade_record.write_record(str(tmp_path))
     with open(tmp_path / "mod_samples.txt", "a") as handle:
         handle.write("1e-3 0.0 0.0\n")
-    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path)]) == 1
+    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path), "--replay", replay_program]) == 1
 
 
-def test_missing_info_fails(tmp_path):
+def test_missing_info_fails(tmp_path, replay_program):
     cascade_record.write_record(str(tmp_path))
     with open(tmp_path / "mod_info.txt", "w") as handle:
         handle.write("vdd_pin = 1.2\nvin_diff = 0.18\n")
-    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path)]) == 1
+    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path), "--replay", replay_program]) == 1
 
 
-def test_short_run_fails(tmp_path):
+def test_short_run_fails(tmp_path, replay_program):
     cascade_record.write_record(str(tmp_path), clocks=200)
-    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path)]) == 1
+    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path), "--replay", replay_program]) == 1
 
 
-def test_success_prints_every_figure(tmp_path, capsys):
+def test_success_prints_every_figure(tmp_path, capsys, replay_program):
     cascade_record.write_record(str(tmp_path))
-    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path)]) == 0
+    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path), "--replay", replay_program]) == 0
     printed = capsys.readouterr().out
     for name in ("error_pct", "error_plain_pct", "interstage_gain", "e1_match", "code_mismatches"):
         assert f"\n{name} = " in "\n" + printed
@@ -164,16 +194,10 @@ def test_weighted_mean_of_a_ramp_is_its_middle():
         fm.weighted_mean(ramp[:100])
 
 
-def test_decode_code():
-    one, zero = np.array([1]), np.array([0])
-    assert fm.decode_code([one, one, zero])[0] == 3
-    assert fm.decode_code([one, zero, zero])[0] == 1
-    assert fm.decode_code([one, one, one])[0] == -1
-    assert fm.decode_code([one, zero, one])[0] == -3
+def test_check_codes():
+    assert list(fm.check_codes([3, -1, 1, -3])) == [3, -1, 1, -3]
     with pytest.raises(fm.MeasureError):
-        fm.decode_code([zero, one, zero])
-    with pytest.raises(fm.MeasureError):
-        fm.decode_code([one, one])
+        fm.check_codes([3, 2])
 
 
 def test_logic_level_rejects_a_middle_value():

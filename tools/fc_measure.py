@@ -11,7 +11,6 @@ import math
 
 import numpy as np
 
-CODE_BITS = 3
 WINDOW = 256
 
 
@@ -83,15 +82,11 @@ def logic_level(values, high):
     return high_band.astype(int)
 
 
-def decode_code(bits):
-    """Two's-complement value of a code given as a list of bit arrays, LSB first."""
-    if len(bits) != CODE_BITS:
-        raise MeasureError(f"a code has {CODE_BITS} bits, got {len(bits)}")
-    value = sum(np.asarray(bit, dtype=int) << position for position, bit in enumerate(bits))
-    value = np.where(value >= 1 << (CODE_BITS - 1), value - (1 << CODE_BITS), value)
-    if np.any(value % 2 == 0):
-        raise MeasureError("a code is even; the cancellation logic gives -3, -1, +1 or +3 only")
-    return value
+def check_codes(codes):
+    codes = np.asarray(codes, dtype=int)
+    if not np.all(np.isin(codes, (-3, -1, 1, 3))):
+        raise MeasureError("a code is not -3, -1, +1 or +3")
+    return codes
 
 
 # ==============================================================================

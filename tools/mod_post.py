@@ -2,19 +2,23 @@
 # ------------------------------------------------------------------------------
 # mod_post.py    DC conversion figures of a modulator transient
 # ------------------------------------------------------------------------------
-"""Reads mod_samples.txt and mod_info.txt from the run folder and prints the
-figures of the whole-modulator benches as name = number."""
+"""Reads mod_samples.txt and mod_info.txt from the run folder, replays the
+recorded stage decisions through fc_cancel in Icarus, and prints the figures
+of the whole-modulator benches as name = number."""
 
 import argparse
 import os
+import subprocess
 import sys
+import tempfile
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fc_measure as fm  # noqa: E402
 
-COLUMNS = ["time", "clock", "reset", "v1", "v2", "dec1", "dec2", "bit0", "bit1", "bit2"]
+COLUMNS = ["time", "clock", "reset", "v1", "v2", "dec1", "dec2"]
+REPLAY = os.path.join("build", "cosim", "fc_cancel_replay.vvp")
 INFO = ["vdd_pin", "vin_diff", "vref_diff"]
 
 # fc_cancel captures the decision of the last strobe before each rising edge,
@@ -46,7 +50,30 @@ def read_info(path):
     return values
 
 
-def measure(folder):
+def replay_vvp(levels, program=REPLAY):
+    """Codes of fc_cancel after each rising edge, from rows of (rst_n, y1, y2)."""
+    if not os.path.isfile(program):
+        raise fm.MeasureError(f"{program} is missing; run make cosim")
+    with tempfile.TemporaryDirectory() as scratch:
+        decisions = os.path.join(scratch, "decisions.txt")
+        codes = os.path.join(scratch, "codes.txt")
+        with open(decisions, "w") as handle:
+            handle.writelines(f"{reset} {y1} {y2}\n" for reset, y1, y2 in levels)
+        run = subprocess.run(["vvp", "-n", program, f"+decisions={decisions}", f"+codes={codes}"],
+                             capture_output=True, text=True)
+        if run.returncode != 0 or "replayed" not in run.stdout:
+            raise fm.MeasureError(f"replay of fc_cancel failed: {run.stdout}{run.stderr}".strip())
+        try:
+            with open(codes) as handle:
+                values = [int(line) for line in handle if line.strip()]
+        except ValueError as error:
+            raise fm.MeasureError(f"replay wrote a code that is not a number: {error}") from error
+    if len(values) != len(levels):
+        raise fm.MeasureError(f"replay gave {len(values)} codes for {len(levels)} edges")
+    return np.array(values)
+
+
+def measure(folder, replay=replay_vvp):
     record = fm.load_record(os.path.join(folder, "mod_samples.txt"), COLUMNS)
     info = read_info(os.path.join(folder, "mod_info.txt"))
     time, high = record["time"], info["vdd_pin"]
@@ -62,14 +89,21 @@ def measure(folder):
         raise fm.MeasureError("too few clock edges")
     period = float(np.median(np.diff(rising)))
 
+    # fc_cancel on the decisions as they stood just before each rising edge
+    clocked = rising[rising - period / 8 > time[0]]
+    before = clocked - period / 8
+    levels = np.column_stack([
+        1 - fm.logic_level(fm.sample(time, record["reset"], before), high),
+        fm.logic_level(fm.sample(time, record["dec1"], before), high),
+        fm.logic_level(fm.sample(time, record["dec2"], before), high)])
+    replayed = replay([tuple(row) for row in levels])
+
     # codes after the first rising edge that follows the release
-    edges = rising[rising > release]
-    if len(edges) < fm.WINDOW:
-        raise fm.MeasureError(f"only {len(edges)} rising edges after reset")
-    edges = edges[:fm.WINDOW]
-    bits = [fm.logic_level(fm.sample(time, record[f"bit{bit}"], edges + period / 4), high)
-            for bit in range(fm.CODE_BITS)]
-    codes = fm.decode_code(bits)
+    after = np.nonzero(clocked > release)[0]
+    if len(after) < fm.WINDOW:
+        raise fm.MeasureError(f"only {len(after)} rising edges after reset")
+    edges = clocked[after[:fm.WINDOW]]
+    codes = fm.check_codes(replayed[after[:fm.WINDOW]])
 
     # stage samples at each strobe after the release
     strobes = falling[(falling > release) & (falling + period / 4 < time[-1])]
@@ -110,9 +144,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--mode", choices=["h", "l"], required=True)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--replay", default=REPLAY, help="compiled fc_cancel_replay")
     args = parser.parse_args(argv)
     try:
-        figures = measure(args.folder)
+        figures = measure(args.folder, replay=lambda levels: replay_vvp(levels, args.replay))
         lines = [fm.format_figure(name, value) for name, value in figures.items()]
     except fm.MeasureError as error:
         print(f"mod_post ({args.mode}): {error}", file=sys.stderr)
