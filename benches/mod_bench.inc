@@ -72,7 +72,13 @@ save clk rst y1 y2 code0 code1 code2 vdd vinp vinn vrefp vrefn vcm iref
 * XSPICE cuts trtol to 1 once an A device is present, which tripled the
 * timepoints at every clock edge. Put it back to the analog default.
 set xtrtol=7
+* The output step, and so the largest timestep, is capped at 31 ns, which
+* leaves mode H at tclk/16 and keeps mode L from stepping hundreds of
+* nanoseconds at a time between its clock edges.
 let step = tclk/16
+if step > 31n
+  let step = 31n
+end
 tran $&step $&tstop
 let tend = time[length(time) - 1]
 if tend < 0.999*tstop
