@@ -30,7 +30,7 @@ RRST RSTS RSTN 1k
 * Stage decisions from slow analog inputs
 * ==============================================================================
 
-XCG CLK P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD 0 fc_clockgen
+XCG CLK 0 P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD 0 fc_clockgen
 
 * two sine inputs of unrelated periods give every pair of decisions
 VA1 IN1S 0 sin({vcm} 0.05 {1/(6.3*tper)})

@@ -21,7 +21,7 @@ RCM  VCMS VCM 100
 VCLK CLKS 0 pulse(0 {vdd} {tclk} 1n 1n {tper/2-1n} {tper})
 RCLK CLKS CLK 1k
 
-XDUT CLK P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD 0 fc_clockgen
+XDUT CLK 0 P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD 0 fc_clockgen
 
 * ==============================================================================
 * Phase line loads

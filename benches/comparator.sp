@@ -32,7 +32,7 @@ RIN INNS INN 1k
 * Strobe source and loads
 * ==============================================================================
 
-XCG CLK P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD 0 fc_clockgen
+XCG CLK 0 P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD 0 fc_clockgen
 
 * the second comparator on the same strobe, 10 mV apart so it never sits metastable
 VREF2 REF2S 0   {vcm-0.01}

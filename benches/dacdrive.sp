@@ -22,7 +22,7 @@ RCLK CLKS CLK 1k
 VY YS 0 pwl(0 0 120n 0 121n {vdd} 220n {vdd} 221n 0)
 RY YS Y 1k
 
-XCG CLK P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD 0 fc_clockgen
+XCG CLK 0 P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD 0 fc_clockgen
 
 * ==============================================================================
 * Loads

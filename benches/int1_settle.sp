@@ -77,7 +77,7 @@ Rrst   rst_src rst 1k
 * ==============================================================================
 
 Xbias  iref mode_h vbn vbp vbpc vbnc vdd 0 fc_bias
-Xclock clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 fc_clockgen
+Xclock clk rst p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 fc_clockgen
 Xdac1  y1 p2d dp dpb dn dnb vdd 0 fc_dacdrive
 
 Xint1  vinp vinn vrefp vrefn vcm v1p v1n vbn vbp vbpc vbnc

@@ -70,7 +70,7 @@ Ry2    y2_src y2 1k
 * ==============================================================================
 
 Xbias  iref mode_h vbn vbp vbpc vbnc vdd 0 fc_bias
-Xclock clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 fc_clockgen
+Xclock clk rst p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 fc_clockgen
 Xdac1  y1 p2d dp dpb dn dnb vdd 0 fc_dacdrive
 Xdac2y y1 p2d ap apb an anb vdd 0 fc_dacdrive
 Xdac2f y2 p2d fp fpb fn fnb vdd 0 fc_dacdrive

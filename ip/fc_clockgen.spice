@@ -8,7 +8,7 @@
 * move less with process, but its slow ramp into the next gate stopped the
 * whole-modulator transient with a timestep too small at every few clocks.
 
-.subckt fc_clockgen CLK P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD VSS
+.subckt fc_clockgen CLK RST P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD VSS
 
 * ==============================================================================
 * Input buffer
@@ -149,8 +149,14 @@ XM61 FB2 R4  VDD VDD sg13_lv_pmos w=1u   l=0.13u           $ as XM31
 * Comparator strobe
 * ==============================================================================
 
-* STROBE = NOT P1, so it rises only after the phase-1 top plates have opened
-XM70 STROBE P1 VSS VSS sg13_lv_nmos w=1u l=0.13u           $ two comparators, about 60 fF
-XM71 STROBE P1 VDD VDD sg13_lv_pmos w=2u l=0.13u           $ twice XM70
+* STROBE = NOR(P1, RST). It rises only after the phase-1 top plates have
+* opened, and it is held low while RST clears the integrators. The
+* comparators then stay in reset, because their inputs are shorted together
+* and a StrongARM strobed on an exact tie in simulation regenerates from the
+* metastable point every clock.
+XM70 STROBE P1  VSS VSS sg13_lv_nmos w=1u l=0.13u          $ two comparators, about 60 fF
+XM72 STROBE RST VSS VSS sg13_lv_nmos w=1u l=0.13u          $ as XM70
+XM71 SN3    P1  VDD VDD sg13_lv_pmos w=4u l=0.13u          $ series pair, twice the width of a single PMOS
+XM73 STROBE RST SN3 VDD sg13_lv_pmos w=4u l=0.13u          $ as XM71
 
 .ends fc_clockgen

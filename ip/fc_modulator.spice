@@ -9,7 +9,7 @@
 * ==============================================================================
 
 Xbias     IREF MODE_H VBN VBP VBPC VBNC VDD VSS fc_bias
-Xclock    CLK P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD VSS fc_clockgen
+Xclock    CLK RST P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD VSS fc_clockgen
 
 * ==============================================================================
 * Stage 1

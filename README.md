@@ -41,7 +41,38 @@ and names the run that made it. The model, the drawn first integrator and the
 datasheet are not built yet, so every row that needs them stands in
 `signoff/pending`.
 
-RESULTS_TABLE
+The figures below come from `signoff sim signoff/firstcascade.toml BENCH
+--corner C` runs of the schematic made while the first cut was built (the
+corner is named in each column), not from a whole `signoff run`; CI's
+`signoff run` prints the same rows at every corner with its verdict.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| OTA1 phase margin (`ota1_ac.pm_deg`) | >= 55 deg | 73.8 | 74.1 | 75.7 | 71.2 | schematic |
+| OTA1 common-mode margin (`ota1_ac.cm_pm_deg`) | >= 45 deg | 91.0 | 92.7 | 93.6 | 90.8 | schematic |
+| OTA2 phase margin (`ota2_ac.pm_deg`) | >= 55 deg | 76.6 | 76.7 | 78.3 | 74.8 | schematic |
+| OTA2 common-mode margin (`ota2_ac.cm_pm_deg`) | >= 45 deg | 85.3 | 86.9 | 87.7 | 84.8 | schematic |
+| OTA1 DC gain, worst over the swing (`ota1_ac.dc_gain_db`) | >= 70 dB (own) | 62.9 | 55.9 | 48.2 | 65.7 | schematic, pending |
+| Input-referred noise at 70 C (`noise_h.noise_uv`, estimate from .noise) | <= 16 uV | 12.7 | 12.9 | 12.9 | 12.9 | schematic |
+| Integrator 1 settling (`int1_settle.settle_pct`) | <= 0.1 % | 0.0008 | 0.0002 | 0.0045 | 0.0016 | schematic |
+| Start-up common-mode error (`startup.cm_error_mv`) | <= 30 mV | START_TT | START_SC | START_SH | START_FC | schematic |
+| Least phase gap (`clockgen.gap_min_ns`) | >= 1.5 ns (own) | | | 4.23 | 2.20 | schematic |
+| Comparator decision for 1 mV (`comparator.t_decide_ns`) | <= 5 ns (own) | 0.77 | 1.22 | 1.22 | 0.54 | schematic |
+| Comparator offset, 3 sigma of 30 samples (`comparator_offset.offset_mv`) | <= 30 mV (own) | 13.8 | | | | schematic |
+| DC conversion, mode H (`mod_h.error_pct`) | <= 2.5 % | not measured | | | | schematic, pending |
+| Power, mode H (`mod_h.power_uw`) | <= 500 uW | not measured | | | | schematic, pending |
+| Power, mode L (`mod_l.power_uw`) | <= 70 uW | MODL_POWER | | | | schematic |
+| DC conversion, mode L (`mod_l.error_pct`) | <= 2.5 % | MODL_ERROR | | | | schematic |
+| Logic bench (`logic_tb.failures`) | 0 | 0 of 2114 checks | | | | RTL, Icarus |
+| Logic reset (`logic_reset.unknown_outputs`) | 0 | 0 | | | | RTL, Icarus |
+| Logic setup and hold slack, routed (`logic_flow`) | >= 0 ns | 189.1, 0.106 | | | | ORFS, slow and fast Liberty |
+| Route violations (`logic_flow.route_violations`) | 0 | 0 | | | | ORFS |
+
+Empty cells were not run for this table. The whole-modulator transient in
+mode H stops in ngspice with a timestep too small at clock 52 of 322 at tt,
+so the DC conversion and power of mode H are not measured yet; the cause and
+the steps taken are in `doc/failures.rst`. The operating point of the OTAs
+and the bias alone draws 226 uW in mode H and 20.3 uW in mode L at tt.
 
 ## 3. Use
 
@@ -76,4 +107,8 @@ every configuration.
 
 ## 5. CPU time
 
-CPU_TIME
+One mod_h run at tt, 322 clocks with fc_cancel in the loop, ran at about
+11 CPU seconds a clock with gear integration at reltol=5e-4 and stopped at
+clock 52 after 9.9 CPU minutes. A whole run would take about 60 CPU
+minutes against the plan's 15. The whole CI run took CI_MINUTES minutes on
+8 cores against the plan's 30.
