@@ -99,5 +99,6 @@ because its part is not built yet.
        V2, and the cancelled code is compared with the algebra on the same
        decisions.
      - ``spec:interstage_gain``, ``spec:e1_match``, ``spec:y2_follows``,
-       ``spec:code_algebra``; ``tests/test_mod_post.py`` shows the dead and
-       crossed cases on an ideal cascade
+       ``spec:code_algebra``, pending until the whole-modulator transient
+       completes; ``tests/test_mod_post.py`` shows the dead and crossed
+       cases on an ideal cascade

@@ -41,38 +41,46 @@ and names the run that made it. The model, the drawn first integrator and the
 datasheet are not built yet, so every row that needs them stands in
 `signoff/pending`.
 
-The figures below come from `signoff sim signoff/firstcascade.toml BENCH
---corner C` runs of the schematic made while the first cut was built (the
-corner is named in each column), not from a whole `signoff run`; CI's
-`signoff run` prints the same rows at every corner with its verdict.
+The figures below come from the `signoff run signoff/firstcascade.toml`
+inside `.ci/run` on a clean clone of commit 88f48b4, on the schematic
+(hand-written SPICE with junction areas and estimated wire loads, no
+layout). The logic figures come from Icarus and from the stock OpenROAD flow
+in the same run.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
-|---|---|---|---|---|---|---|
-| OTA1 phase margin (`ota1_ac.pm_deg`) | >= 55 deg | 73.8 | 74.1 | 75.7 | 71.2 | schematic |
-| OTA1 common-mode margin (`ota1_ac.cm_pm_deg`) | >= 45 deg | 91.0 | 92.7 | 93.6 | 90.8 | schematic |
-| OTA2 phase margin (`ota2_ac.pm_deg`) | >= 55 deg | 76.6 | 76.7 | 78.3 | 74.8 | schematic |
-| OTA2 common-mode margin (`ota2_ac.cm_pm_deg`) | >= 45 deg | 85.3 | 86.9 | 87.7 | 84.8 | schematic |
-| OTA1 DC gain, worst over the swing (`ota1_ac.dc_gain_db`) | >= 70 dB (own) | 62.9 | 55.9 | 48.2 | 65.7 | schematic, pending |
-| Input-referred noise at 70 C (`noise_h.noise_uv`, estimate from .noise) | <= 16 uV | 12.7 | 12.9 | 12.9 | 12.9 | schematic |
-| Integrator 1 settling (`int1_settle.settle_pct`) | <= 0.1 % | 0.0008 | 0.0002 | 0.0045 | 0.0016 | schematic |
-| Start-up common-mode error (`startup.cm_error_mv`) | <= 30 mV | START_TT | START_SC | START_SH | START_FC | schematic |
-| Least phase gap (`clockgen.gap_min_ns`) | >= 1.5 ns (own) | | | 4.23 | 2.20 | schematic |
-| Comparator decision for 1 mV (`comparator.t_decide_ns`) | <= 5 ns (own) | 0.77 | 1.22 | 1.22 | 0.54 | schematic |
-| Comparator offset, 3 sigma of 30 samples (`comparator_offset.offset_mv`) | <= 30 mV (own) | 13.8 | | | | schematic |
-| DC conversion, mode H (`mod_h.error_pct`) | <= 2.5 % | not measured | | | | schematic, pending |
-| Power, mode H (`mod_h.power_uw`) | <= 500 uW | not measured | | | | schematic, pending |
-| Power, mode L (`mod_l.power_uw`) | <= 70 uW | MODL_POWER | | | | schematic |
-| DC conversion, mode L (`mod_l.error_pct`) | <= 2.5 % | MODL_ERROR | | | | schematic |
-| Logic bench (`logic_tb.failures`) | 0 | 0 of 2114 checks | | | | RTL, Icarus |
-| Logic reset (`logic_reset.unknown_outputs`) | 0 | 0 | | | | RTL, Icarus |
-| Logic setup and hold slack, routed (`logic_flow`) | >= 0 ns | 189.1, 0.106 | | | | ORFS, slow and fast Liberty |
-| Route violations (`logic_flow.route_violations`) | 0 | 0 | | | | ORFS |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| OTA1 phase margin (`ota1_ac.pm_deg`) | >= 55 deg | 73.8 | 74.4 | 76.0 | 71.5 |
+| OTA1 phase margin, mode L (`ota1_ac.pm_deg`, own row) | >= 55 deg | 83.9 | 84.1 | 84.6 | 83.2 |
+| OTA1 common-mode margin (`ota1_ac.cm_pm_deg`) | >= 45 deg | 91.0 | 92.6 | 93.5 | 90.6 |
+| OTA2 phase margin (`ota2_ac.pm_deg`) | >= 55 deg | 76.6 | 76.7 | 78.3 | 74.8 |
+| OTA2 common-mode margin (`ota2_ac.cm_pm_deg`) | >= 45 deg | 85.3 | 86.9 | 87.7 | 84.8 |
+| OTA1 DC gain, worst over the swing (`ota1_ac.dc_gain_db`, own row) | >= 70 dB | 63.1 | 56.1 | 48.3 | 65.8 |
+| OTA2 DC gain, worst over the swing (`ota2_ac.dc_gain_db`, own row) | >= 50 dB | 63.5 | 59.6 | 49.5 | 65.9 |
+| Input-referred noise at 70 C (`noise_h.noise_uv`, estimate from .noise) | <= 16 uV | 12.6 | 12.7 | 12.7 | 12.7 |
+| Integrator 1 settling error (`int1_settle.settle_pct`) | <= 0.1 % | 0.0008 | 0.00003 | 0.0045 | 0.0015 |
+| Start-up common-mode error (`startup.cm_error_mv`) | <= 30 mV | 9.3 | 9.7 | 9.8 | 11.6 |
+| Least phase gap (`clockgen.gap_min_ns`, own row) | >= 1.5 ns | 2.92 | 3.63 | 4.23 | 2.20 |
+| P2 width (`clockgen.p2_width_ns`, own row) | >= 230 ns | 238.2 | 236.8 | 235.5 | 239.7 |
+| Comparator decision for 1 mV (`comparator.t_decide_ns`, own row) | <= 5 ns | 0.77 | 1.22 | 1.22 | 0.54 |
+| Reference select after P2D (`dacdrive.delay_ns`, own row) | <= 2 ns | 0.31 | 0.48 | 0.49 | 0.22 |
+| DC conversion, mode H (`mod_h.error_pct`) | <= 2.5 % | MODH_TT | not measured | MODH_SH | not measured |
+| Power, mode H (`mod_h.power_uw`) | <= 500 uW | MODH_P | | | |
+| DC conversion and power, mode L (`mod_l`) | <= 2.5 %, <= 70 uW | not measured | | | |
 
-Empty cells were not run for this table. The whole-modulator transient in
-mode H stops in ngspice with a timestep too small at clock 52 of 322 at tt,
-so the DC conversion and power of mode H are not measured yet; the cause and
-the steps taken are in `doc/failures.rst`. The operating point of the OTAs
-and the bias alone draws 226 uW in mode H and 20.3 uW in mode L at tt.
+| Logic row | Limit | Figure |
+|---|---|---|
+| Self-checking bench (`logic_tb.failures`) | 0 | 0 of 2114 checks |
+| Reset test (`logic_reset.unknown_outputs`) | 0 | 0 |
+| Setup and hold slack, routed, slow and fast Liberty with 5 % derate (`logic_flow`) | >= 0 ns | 189.1 and 0.106 ns |
+| Route violations (`logic_flow.route_violations`) | 0 | 0 |
+
+The whole-modulator transient does not complete everywhere yet. In mode H
+the operating point fails at ss_cold and ngspice stops with a timestep too
+small at clock 66 of 322 at ff_cold; in mode L it stops at clock 10 at tt.
+Those rows stand in `signoff/pending` with the cause and the steps taken
+(`doc/failures.rst`). The operating point of the OTAs and the bias alone
+draws 226 uW in mode H and 20.3 uW in mode L at tt (schematic, from a
+`signoff sim` of the OTA benches).
 
 ## 3. Use
 
