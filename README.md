@@ -63,8 +63,8 @@ in the same run.
 | P2 width (`clockgen.p2_width_ns`, own row) | >= 230 ns | 238.2 | 236.8 | 235.5 | 239.7 |
 | Comparator decision for 1 mV (`comparator.t_decide_ns`, own row) | <= 5 ns | 0.77 | 1.22 | 1.22 | 0.54 |
 | Reference select after P2D (`dacdrive.delay_ns`, own row) | <= 2 ns | 0.31 | 0.48 | 0.49 | 0.22 |
-| DC conversion, mode H (`mod_h.error_pct`) | <= 2.5 % | MODH_TT | not measured | MODH_SH | not measured |
-| Power, mode H (`mod_h.power_uw`) | <= 500 uW | MODH_P | | | |
+| DC conversion, mode H (`mod_h.error_pct`) | <= 2.5 % | not measured | not measured | not measured | not measured |
+| Power, mode H (`mod_h.power_uw`) | <= 500 uW | not measured | | | |
 | DC conversion and power, mode L (`mod_l`) | <= 2.5 %, <= 70 uW | not measured | | | |
 
 | Logic row | Limit | Figure |
@@ -74,9 +74,10 @@ in the same run.
 | Setup and hold slack, routed, slow and fast Liberty with 5 % derate (`logic_flow`) | >= 0 ns | 189.1 and 0.106 ns |
 | Route violations (`logic_flow.route_violations`) | 0 | 0 |
 
-The whole-modulator transient does not complete everywhere yet. In mode H
-the operating point fails at ss_cold and ngspice stops with a timestep too
-small at clock 66 of 322 at ff_cold; in mode L it stops at clock 10 at tt.
+The whole-modulator transient does not complete yet. In mode H it runs past
+the bench limit of 45 minutes at tt and ss_hot, the operating point fails at
+ss_cold, and ngspice stops with a timestep too small at clock 66 of 322 at
+ff_cold; in mode L it stops at clock 10 at tt.
 Those rows stand in `signoff/pending` with the cause and the steps taken
 (`doc/failures.rst`). The operating point of the OTAs and the bias alone
 draws 226 uW in mode H and 20.3 uW in mode L at tt (schematic, from a
@@ -115,8 +116,10 @@ every configuration.
 
 ## 5. CPU time
 
-One mod_h run at tt, 322 clocks with fc_cancel in the loop, ran at about
-11 CPU seconds a clock with gear integration at reltol=5e-4 and stopped at
-clock 52 after 9.9 CPU minutes. A whole run would take about 60 CPU
-minutes against the plan's 15. The whole CI run took CI_MINUTES minutes on
-8 cores against the plan's 30.
+One mod_h run at tt, 322 clocks with fc_cancel in the loop, runs at about
+11 CPU seconds a clock with gear integration at reltol=5e-4 (a `signoff
+sim` of commit 29f9eb3 stopped at clock 52 after 9.5 CPU minutes), so a
+whole run needs about 60 CPU minutes against the plan's 15. In CI the mode H
+runs at tt and ss_hot reach the bench limit of 45 minutes. The whole
+`.ci/run` of commit 88f48b4 took 45.5 minutes on 8 cores (215 CPU minutes)
+against the plan's 30.
