@@ -97,6 +97,9 @@ is signed off; `SIGNOFF OPEN` means every miss stands on the pending list.
 | `make signoff` | `signoff run` on each configuration in `signoff/`. |
 | `sh flow/run_flow.sh` | fc_cancel through the stock OpenROAD flow, printing slack and route violations. |
 
+`make run` does not yet reach its figures: the mode H transient runs past
+the bench limit of 45 minutes (section 5).
+
 CI (`.ci/run`) installs what it uses, builds the co-simulation model of the
 logic, runs `make test`, prints `signoff/pending` and runs `signoff run` on
 every configuration.
