@@ -6,9 +6,9 @@
 .include $ROOT/ip/fc_integrator2.spice
 .include $ROOT/ip/fc_modulator.spice
 
-* Trapezoidal integration at the default tolerance here, because gear at
-* reltol=1e-4 took over an hour for the 322 clocks of this bench. An abstol
-* of 10 pA stops the timestep collapsing on the supply node at clock edges.
+* Gear at reltol=5e-4 here, half the sign-off default's CPU time. Gear at
+* reltol=1e-4 took about 24 CPU seconds a clock, and trapezoidal integration
+* stopped with a timestep too small within 40 clocks.
 .option method=gear reltol=5e-4
 
 .param tclk    = {1/fclk}
