@@ -6,9 +6,9 @@
 .include $ROOT/ip/fc_integrator2.spice
 .include $ROOT/ip/fc_modulator.spice
 
-* Gear at reltol=5e-4 here, half the sign-off default's CPU time. Gear at
-* reltol=1e-4 took about 24 CPU seconds a clock, and trapezoidal integration
-* stopped with a timestep too small within 40 clocks.
+* Gear at reltol=5e-4 here takes about 11 CPU seconds a clock, against 15 at
+* the configuration's reltol=1e-4. Trapezoidal integration stopped with a
+* timestep too small within 40 clocks.
 .option method=gear reltol=5e-4
 
 .param tclk    = {1/fclk}
