@@ -19,7 +19,10 @@ RSUP VDDS VDD 50
 VCM  VCMS 0   {vcm}
 RCM  VCMS VCM 100
 
-VCLK CLKS 0 pulse(0 {vdd} {tclk} 1n 1n {tper/2-1n} {tper})
+* Each CLK edge is two half-swing ramps in series, so that no timestep
+* crosses a whole gate transition in one trial.
+VCLK CLKS CLKM pulse(0 {vdd/2} {tclk} 0.5n 0.5n {tper/2 - 0.5n} {tper})
+VCLK2 CLKM 0 pulse(0 {vdd/2} {tclk + 0.5n} 0.5n 0.5n {tper/2 - 0.5n} {tper})
 RCLK CLKS CLK 1k
 
 * rst_n rises on a falling CLK edge, away from the sampling edge
@@ -41,8 +44,8 @@ RA2 IN2S IN2 1k
 * own reference, away from the phase-line loads that kick VCM
 VREF REFS 0   {vcm}
 RREF REFS REF 1k
-XCMP1 IN1 REF STROBE Q1 QB1 VDD 0 fc_comparator
-XCMP2 IN2 REF STROBE Q2 QB2 VDD 0 fc_comparator
+XCMP1 IN1 REF STROBE 0 Q1 QB1 VDD 0 fc_comparator
+XCMP2 IN2 REF STROBE 0 Q2 QB2 VDD 0 fc_comparator
 
 * switch gates on every phase line, about 0.3 pF each
 .subckt nline G VCM

@@ -18,7 +18,10 @@ RSUP VDDS VDD 50
 VCM  VCMS 0   0.6
 RCM  VCMS VCM 100
 
-VCLK CLKS 0 pulse(0 {vdd} {tclk} 1n 1n {tper/2-1n} {tper})
+* Each CLK edge is two half-swing ramps in series, so that no timestep
+* crosses a whole gate transition in one trial.
+VCLK CLKS CLKM pulse(0 {vdd/2} {tclk} 0.5n 0.5n {tper/2 - 0.5n} {tper})
+VCLK2 CLKM 0 pulse(0 {vdd/2} {tclk + 0.5n} 0.5n 0.5n {tper/2 - 0.5n} {tper})
 RCLK CLKS CLK 1k
 
 XDUT CLK 0 P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD 0 fc_clockgen
@@ -51,8 +54,8 @@ XL7 P2D  VCM     nline
 XL8 P2DB VCM VDD pline
 
 * both comparators on the strobe
-XC1 VCM VCM STROBE Q1 QB1 VDD 0 fc_comparator
-XC2 VCM VCM STROBE Q2 QB2 VDD 0 fc_comparator
+XC1 VCM VCM STROBE 0 Q1 QB1 VDD 0 fc_comparator
+XC2 VCM VCM STROBE 0 Q2 QB2 VDD 0 fc_comparator
 
 * ==============================================================================
 * Analysis

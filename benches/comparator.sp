@@ -17,7 +17,10 @@ RSUPC VDDS  VDDC 50
 VCM   VCMS  0    {vcm}
 RCM   VCMS  VCM  100
 
-VCLK CLKS 0 pulse(0 {vdd} 10n 1n 1n {tper/2-1n} {tper})
+* Each CLK edge is two half-swing ramps in series, so that no timestep
+* crosses a whole gate transition in one trial.
+VCLK CLKS CLKM pulse(0 {vdd/2} 10n 0.5n 0.5n {tper/2 - 0.5n} {tper})
+VCLK2 CLKM 0 pulse(0 {vdd/2} {10n + 0.5n} 0.5n 0.5n {tper/2 - 0.5n} {tper})
 RCLK CLKS CLK 1k
 
 * differential input: -1 mV, +1 mV, -1 mV, +0.4 V, -0.4 V on successive strobes
@@ -37,7 +40,7 @@ XCG CLK 0 P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD 0 fc_clockgen
 * the second comparator on the same strobe, 10 mV apart so it never sits metastable
 VREF2 REF2S 0   {vcm-0.01}
 RREF2 REF2S REF2 1k
-XCMP2 VCM REF2 STROBE Q2 QB2 VDD 0 fc_comparator
+XCMP2 VCM REF2 STROBE 0 Q2 QB2 VDD 0 fc_comparator
 
 * switch gates on every phase line, about 0.3 pF each
 .subckt nline G VCM
@@ -65,7 +68,7 @@ XL8 P2DB VCM VDD pline
 * Device under test
 * ==============================================================================
 
-XDUT INP INN STROBE Q QB VDDC 0 fc_comparator
+XDUT INP INN STROBE 0 Q QB VDDC 0 fc_comparator
 
 * stage 1 decision feeds the stage-1 DAC and the stage-2 Y1 branch
 XDA Q P2D SPA SPBA SNA SNBA VDD 0 fc_dacdrive

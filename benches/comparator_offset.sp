@@ -34,7 +34,7 @@ RIN INNS INN 1k
 * Device under test
 * ==============================================================================
 
-XDUT INP INN STROBE Q QB VDD 0 fc_comparator
+XDUT INP INN STROBE 0 Q QB VDD 0 fc_comparator
 
 * decision loads: the DAC drivers of stage 1 and of the stage-2 Y1 branch
 XDA Q 0 SPA SPBA SNA SNBA VDD 0 fc_dacdrive

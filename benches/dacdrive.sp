@@ -15,7 +15,10 @@ RSUP VDDS VDD 50
 VCM  VCMS 0   0.6
 RCM  VCMS VCM 100
 
-VCLK CLKS 0 pulse(0 {vdd} 10n 1n 1n {tper/2-1n} {tper})
+* Each CLK edge is two half-swing ramps in series, so that no timestep
+* crosses a whole gate transition in one trial.
+VCLK CLKS CLKM pulse(0 {vdd/2} 10n 0.5n 0.5n {tper/2 - 0.5n} {tper})
+VCLK2 CLKM 0 pulse(0 {vdd/2} {10n + 0.5n} 0.5n 0.5n {tper/2 - 0.5n} {tper})
 RCLK CLKS CLK 1k
 
 * decision changes in phase 1: high for the second period, low for the third

@@ -28,9 +28,8 @@ firstcascade first-integrator settling after a full-scale step
 * Supply, references and bias current
 * ==============================================================================
 
-* The supply pin is decoupled by 1 nF, as on a board. Without it the clock
-* drivers' current spikes on the bare 50 ohm node stop ngspice with a
-* timestep too small.
+* The supply pin is decoupled by 1 nF, as on a board, so that the clock
+* drivers' current spikes do not ride on the bare 50 ohm node.
 
 Vdd    vdd_src  0 {vdd}
 Rdd    vdd_src  vdd 50
@@ -56,10 +55,13 @@ Rinp   inp_src vinp 1k
 Vinn   inn_src 0 0.9
 Rinn   inn_src vinn 1k
 
-* The reset clocks and the step clock's P1 come from the pulse train. The
-* second source in series ends the step clock's P2, late in the second run.
-Vclk   clk_src clk_end pulse(0 {vdd} {tstart} 1n 1n {tclk/2 - 1n} {tclk} {nreset + 1})
-Vend   clk_end 0 pwl(0 0 {tnext} 0 {tnext + 1n} {vdd})
+* The reset clocks and the step clock's P1 come from the pulse trains. Each
+* CLK edge is two half-swing ramps in series, so that no timestep crosses a
+* whole gate transition in one trial. The third source in series ends the
+* step clock's P2, late in the second run.
+Vclk   clk_src clk_mid pulse(0 {vdd/2} {tstart} 0.5n 0.5n {tclk/2 - 0.5n} {tclk} {nreset + 1})
+Vclk2  clk_mid clk_end pulse(0 {vdd/2} {tstart + 0.5n} 0.5n 0.5n {tclk/2 - 0.5n} {tclk} {nreset + 1})
+Vend   clk_end 0 pwl(0 0 {tnext} 0 {tnext + 0.5n} {vdd/2} {tnext + 1n} {vdd})
 Rclk   clk_src clk 50
 
 * stage-1 decision held at +1, stage 2's at -1
@@ -84,7 +86,7 @@ Xint1  vinp vinn vrefp vrefn vcm v1p v1n vbn vbp vbpc vbnc
 +      p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst vdd 0 fc_integrator1
 
 * next stage: integrator 2 and the stage-1 comparator
-Xcmp1  v1p v1n strobe q1 q1b vdd 0 fc_comparator
+Xcmp1  v1p v1n strobe rst q1 q1b vdd 0 fc_comparator
 Xdac2y y1 p2d ap apb an anb vdd 0 fc_dacdrive
 Xdac2f y2 p2d fp fpb fn fnb vdd 0 fc_dacdrive
 Xint2  v1p v1n vrefp vrefn vcm v2p v2n vbn vbp vbpc vbnc
@@ -98,9 +100,8 @@ Cw_v1n v1n 0 20f
 * Analysis
 * ==============================================================================
 
-* In the non-overlap gap every plate of both networks floats, and ngspice then
-* stops with a timestep too small at some step sizes. A 1 Tohm shunt on each
-* node, far below junction leakage, keeps the matrix well conditioned.
+* Every plate of both networks floats in the non-overlap gap. A 1 Tohm shunt
+* on each node, far below junction leakage, keeps those nodes defined.
 .options rshunt=1e12
 
 .control

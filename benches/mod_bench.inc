@@ -6,15 +6,17 @@
 .include $ROOT/ip/fc_integrator2.spice
 .include $ROOT/ip/fc_modulator.spice
 
-* Gear at reltol=5e-4 here takes about 11 CPU seconds a clock, against 15 at
-* the configuration's reltol=1e-4. Trapezoidal integration stopped with a
-* timestep too small within 40 clocks.
-.option method=gear reltol=5e-4
+* The run keeps the configuration's gear integration at reltol=1e-4. At
+* reltol=5e-4 Newton ran away to NaN every 10 to 40 clocks a few nanoseconds
+* after a rising CLK edge, and now and then during the supply ramp.
 
-.param tclk    = {1/fclk}
-.param trelease = {64.25*tclk}
-.param tstop   = {322*tclk}
+.param tclk     = {1/fclk}
+.param tramp    = 5u
+.param tstart   = {tramp + 1u}
+.param trelease = {tstart + 64.25*tclk}
+.param tstop    = {tstart + 322*tclk}
 .csparam tclk     = {tclk}
+.csparam tstart   = {tstart}
 .csparam trelease = {trelease}
 .csparam tstop    = {tstop}
 
@@ -22,31 +24,41 @@
 * Supply, references and bias current
 * ==============================================================================
 
-Vdd     vdd_src  0 {vdd}
-Rdd     vdd_src  vdd 2
-Vrefp   refp_src 0 0.9
+* Supply, references, bias current, input and mode ramp up together from
+* zero with RST high, as on the chip. The operating point is then all zero,
+* and no latch or switched-capacitor node starts undefined. The supply pin
+* is decoupled by 1 nF, as on a board. On the bare pin the ramp stopped
+* ngspice with a timestep too small at ss_cold, near 0.43 V.
+Vdd     vdd_src  0 pwl(0 0 {tramp} {vdd})
+Rdd     vdd_src  vdd 50
+Cdd     vdd      0   1n
+Vrefp   refp_src 0 pwl(0 0 {tramp} 0.9)
 Rrefp   refp_src vrefp 100
-Vrefn   refn_src 0 0.3
+Vrefn   refn_src 0 pwl(0 0 {tramp} 0.3)
 Rrefn   refn_src vrefn 100
-Vcm     cm_src   0 0.6
+Vcm     cm_src   0 pwl(0 0 {tramp} 0.6)
 Rcm     cm_src   vcm 100
-Iref    0 iref 5u
+Iref    0 iref pwl(0 0 {tramp} 5u)
 Riref   iref 0 20meg
 
 * ==============================================================================
 * Input, clock, mode and reset
 * ==============================================================================
 
-Vinp    inp_src 0 {0.6 + 0.3*xin}
+Vinp    inp_src 0 pwl(0 0 {tramp} {0.6 + 0.3*xin})
 Rinp    inp_src vinp 1k
-Vinn    inn_src 0 {0.6 - 0.3*xin}
+Vinn    inn_src 0 pwl(0 0 {tramp} {0.6 - 0.3*xin})
 Rinn    inn_src vinn 1k
 
-Vclk    clk_src 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+* Each CLK edge is two half-swing ramps in series, so that no timestep
+* crosses a whole gate transition in one trial. The clock starts once the
+* supply is up.
+Vclk    clk_src clk_mid pulse(0 {vdd/2} {tstart} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
+Vclk2   clk_mid 0 pulse(0 {vdd/2} {tstart + 0.5n} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 Rclk    clk_src clk 50
-Vmode   mode_src 0 {mode_level}
+Vmode   mode_src 0 pwl(0 0 {tramp} {mode_level})
 Rmode   mode_src mode_h 1k
-Vrst    rst_src 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 1n} 0)
+Vrst    rst_src 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease + 0.5n} {vdd/2} {trelease + 1n} 0)
 Rrst    rst_src rst 1k
 
 * ==============================================================================
@@ -104,6 +116,13 @@ let bench_uw = 1e6*p_bench
 echo "power_uw = $&power_uw"
 echo "supply_uw = $&supply_uw"
 echo "bench_uw = $&bench_uw"
+
+* VREFP current through the reset clocks, a short to VREFN if a stage-1
+* latch is left half set
+let treset = tstart + 2*tclk
+meas tran i_reset avg vrefp#branch from=$&treset to=$&trelease
+let reset_ref_ua = 1e6*abs(i_reset)
+echo "reset_ref_ua = $&reset_ref_ua"
 echo "vdd_pin = $&vdd_pin" > mod_info.txt
 echo "vin_diff = $&vin_diff" >> mod_info.txt
 echo "vref_diff = $&vref_diff" >> mod_info.txt

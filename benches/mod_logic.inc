@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * rst_n is the bench's own complement of RST, with the same edge
-Vrstn   rstn_src 0 pwl(0 0 {trelease} 0 {trelease + 1n} {vdd})
+Vrstn   rstn_src 0 pwl(0 0 {trelease} 0 {trelease + 0.5n} {vdd/2} {trelease + 1n} {vdd})
 Rrstn   rstn_src rstn 1k
 
 Alogin  [clk y1 y2 rstn] [clk_d y1_d y2_d rstn_d] to_logic

@@ -55,7 +55,10 @@ Rinp   inp_src vinp 1k
 Vinn   inn_src 0 pwl(0 0 {tramp} 0.6)
 Rinn   inn_src vinn 1k
 
-Vclk   clk_src 0 pulse(0 {vdd} {tstart} 1n 1n {tclk/2 - 1n} {tclk})
+* Each CLK edge is two half-swing ramps in series, so that no timestep
+* crosses a whole gate transition in one trial.
+Vclk   clk_src clk_mid pulse(0 {vdd/2} {tstart} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
+Vclk2  clk_mid 0 pulse(0 {vdd/2} {tstart + 0.5n} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 Rclk   clk_src clk 50
 
 * Decisions alternate in the loop, so the DAC branches are driven from fixed
@@ -81,8 +84,8 @@ Xint2  v1p v1n vrefp vrefn vcm v2p v2n vbn vbp vbpc vbnc
 +      p1 p1b p1d p1db p2 p2b p2d p2db ap apb an anb fp fpb fn fnb rst vdd 0 fc_integrator2
 
 * comparator inputs and estimated wire loads on the integrator outputs
-Xcmp1  v1p v1n strobe q1 q1b vdd 0 fc_comparator
-Xcmp2  v2p v2n strobe q2 q2b vdd 0 fc_comparator
+Xcmp1  v1p v1n strobe rst q1 q1b vdd 0 fc_comparator
+Xcmp2  v2p v2n strobe rst q2 q2b vdd 0 fc_comparator
 Cw_v1p v1p 0 20f
 Cw_v1n v1n 0 20f
 Cw_v2p v2p 0 8f

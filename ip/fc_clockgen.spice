@@ -4,9 +4,11 @@
 
 * Each phase line drives the transmission-gate switches of both integrators,
 * about 0.3 pF of gate and wire. The non-overlap gap and the early-to-late
-* delay come from chains of six long-channel inverters. An rppd-cmim delay would
+* delay come from pairs of long-channel inverters. An rppd-cmim delay would
 * move less with process, but its slow ramp into the next gate stopped the
 * whole-modulator transient with a timestep too small at every few clocks.
+* Two stages in place of six cut the whole-modulator CPU time, because each
+* stage switching is a burst of short timesteps after every CLK edge.
 
 .subckt fc_clockgen CLK RST P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD VSS
 
@@ -26,8 +28,8 @@ XM4  CK  CKB VDD VDD sg13_lv_pmos w=1u   l=0.13u           $ twice XM3
 * N1 = NOR(CKB, FB2), high while CLK is high and phase 2 is off
 XM10 N1  CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ light load, a predriver only
 XM11 N1  FB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ as XM10
-XM12 S1  CKB VDD VDD sg13_lv_pmos w=2u   l=0.13u           $ series pair, twice as wide
-XM13 N1  FB2 S1  VDD sg13_lv_pmos w=2u   l=0.13u           $ as XM12
+XM12 S1  FB2 VDD VDD sg13_lv_pmos w=2u   l=0.13u           $ series pair, twice as wide
+XM13 N1  CKB S1  VDD sg13_lv_pmos w=2u   l=0.13u           $ clock switches last, so next to N1
 
 * predrivers
 XM14 A1  N1  VSS VSS sg13_lv_nmos w=1u   l=0.13u           $ fan-out of about four into the drivers
@@ -42,18 +44,10 @@ XM20 P1B B1  VSS VSS sg13_lv_nmos w=4u   l=0.13u ng=2      $ as XM18
 XM21 P1B B1  VDD VDD sg13_lv_pmos w=8u   l=0.13u ng=4      $ as XM19
 
 * early-to-late delay
-XD1NA L1A  B1   VSS VSS sg13_lv_nmos w=0.3u l=1u   $ long channel, about 0.35 ns a stage at ff_cold
-XD1PA L1A  B1   VDD VDD sg13_lv_pmos w=0.6u l=1u   $ twice the NMOS width
-XD1NB L1B  L1A  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD1NA
-XD1PB L1B  L1A  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD1PA
-XD1NC L1C  L1B  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD1NA
-XD1PC L1C  L1B  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD1PA
-XD1ND L1D  L1C  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD1NA
-XD1PD L1D  L1C  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD1PA
-XD1NE L1E  L1D  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD1NA
-XD1PE L1E  L1D  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD1PA
-XD1NF R1   L1E  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD1NA
-XD1PF R1   L1E  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD1PA
+XD1NA L1A  B1   VSS VSS sg13_lv_nmos w=0.3u l=2.2u $ long channel, about 0.9 ns a stage at ff_cold
+XD1PA L1A  B1   VDD VDD sg13_lv_pmos w=0.6u l=2.2u $ twice the NMOS width
+XD1NB R1   L1A  VSS VSS sg13_lv_nmos w=0.3u l=2.2u $ as XD1NA
+XD1PB R1   L1A  VDD VDD sg13_lv_pmos w=0.6u l=2.2u $ as XD1PA
 XM22 D1A R1  VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ small, a light load on the delay
 XM23 D1A R1  VDD VDD sg13_lv_pmos w=1u   l=0.13u           $ twice XM22 for a mid-rail threshold
 XM24 D1B D1A VSS VSS sg13_lv_nmos w=1u   l=0.13u           $ predriver as XM16
@@ -68,18 +62,10 @@ XM29 P1DB D1B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4       $ as XM19
 * non-overlap feedback
 * Taken from the loaded P1DB line, the last of phase 1 to switch off, so the
 * gap includes its own edge.
-XD2NA L2A  P1DB VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD1NA
-XD2PA L2A  P1DB VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD1PA
-XD2NB L2B  L2A  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD2NA
-XD2PB L2B  L2A  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD2PA
-XD2NC L2C  L2B  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD2NA
-XD2PC L2C  L2B  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD2PA
-XD2ND L2D  L2C  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD2NA
-XD2PD L2D  L2C  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD2PA
-XD2NE L2E  L2D  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD2NA
-XD2PE L2E  L2D  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD2PA
-XD2NF R2   L2E  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD2NA
-XD2PF R2   L2E  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD2PA
+XD2NA L2A  P1DB VSS VSS sg13_lv_nmos w=0.3u l=2.2u $ as XD1NA
+XD2PA L2A  P1DB VDD VDD sg13_lv_pmos w=0.6u l=2.2u $ as XD1PA
+XD2NB R2   L2A  VSS VSS sg13_lv_nmos w=0.3u l=2.2u $ as XD2NA
+XD2PB R2   L2A  VDD VDD sg13_lv_pmos w=0.6u l=2.2u $ as XD2PA
 XM30 FB1 R2  VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ as XM22
 XM31 FB1 R2  VDD VDD sg13_lv_pmos w=1u   l=0.13u           $ as XM23
 
@@ -90,8 +76,8 @@ XM31 FB1 R2  VDD VDD sg13_lv_pmos w=1u   l=0.13u           $ as XM23
 * N2 = NOR(CK, FB1), high while CLK is low and phase 1 is off
 XM40 N2  CK  VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ as XM10
 XM41 N2  FB1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ as XM11
-XM42 S2  CK  VDD VDD sg13_lv_pmos w=2u   l=0.13u           $ as XM12
-XM43 N2  FB1 S2  VDD sg13_lv_pmos w=2u   l=0.13u           $ as XM13
+XM42 S2  FB1 VDD VDD sg13_lv_pmos w=2u   l=0.13u           $ as XM12
+XM43 N2  CK  S2  VDD sg13_lv_pmos w=2u   l=0.13u           $ as XM13
 
 * predrivers
 XM44 A2  N2  VSS VSS sg13_lv_nmos w=1u   l=0.13u           $ as XM14
@@ -106,18 +92,10 @@ XM50 P2B B2  VSS VSS sg13_lv_nmos w=4u   l=0.13u ng=2      $ as XM20
 XM51 P2B B2  VDD VDD sg13_lv_pmos w=8u   l=0.13u ng=4      $ as XM21
 
 * early-to-late delay
-XD3NA L3A  B2   VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD1NA
-XD3PA L3A  B2   VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD1PA
-XD3NB L3B  L3A  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD3NA
-XD3PB L3B  L3A  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD3PA
-XD3NC L3C  L3B  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD3NA
-XD3PC L3C  L3B  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD3PA
-XD3ND L3D  L3C  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD3NA
-XD3PD L3D  L3C  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD3PA
-XD3NE L3E  L3D  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD3NA
-XD3PE L3E  L3D  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD3PA
-XD3NF R3   L3E  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD3NA
-XD3PF R3   L3E  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD3PA
+XD3NA L3A  B2   VSS VSS sg13_lv_nmos w=0.3u l=2.2u $ as XD1NA
+XD3PA L3A  B2   VDD VDD sg13_lv_pmos w=0.6u l=2.2u $ as XD1PA
+XD3NB R3   L3A  VSS VSS sg13_lv_nmos w=0.3u l=2.2u $ as XD3NA
+XD3PB R3   L3A  VDD VDD sg13_lv_pmos w=0.6u l=2.2u $ as XD3PA
 XM52 D2A R3  VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ as XM22
 XM53 D2A R3  VDD VDD sg13_lv_pmos w=1u   l=0.13u           $ as XM23
 XM54 D2B D2A VSS VSS sg13_lv_nmos w=1u   l=0.13u           $ as XM24
@@ -130,18 +108,10 @@ XM58 P2DB D2B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2       $ as XM28
 XM59 P2DB D2B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4       $ as XM29
 
 * non-overlap feedback
-XD4NA L4A  P2DB VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD1NA
-XD4PA L4A  P2DB VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD1PA
-XD4NB L4B  L4A  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD4NA
-XD4PB L4B  L4A  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD4PA
-XD4NC L4C  L4B  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD4NA
-XD4PC L4C  L4B  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD4PA
-XD4ND L4D  L4C  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD4NA
-XD4PD L4D  L4C  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD4PA
-XD4NE L4E  L4D  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD4NA
-XD4PE L4E  L4D  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD4PA
-XD4NF R4   L4E  VSS VSS sg13_lv_nmos w=0.3u l=1u   $ as XD4NA
-XD4PF R4   L4E  VDD VDD sg13_lv_pmos w=0.6u l=1u   $ as XD4PA
+XD4NA L4A  P2DB VSS VSS sg13_lv_nmos w=0.3u l=2.2u $ as XD1NA
+XD4PA L4A  P2DB VDD VDD sg13_lv_pmos w=0.6u l=2.2u $ as XD1PA
+XD4NB R4   L4A  VSS VSS sg13_lv_nmos w=0.3u l=2.2u $ as XD4NA
+XD4PB R4   L4A  VDD VDD sg13_lv_pmos w=0.6u l=2.2u $ as XD4PA
 XM60 FB2 R4  VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ as XM30
 XM61 FB2 R4  VDD VDD sg13_lv_pmos w=1u   l=0.13u           $ as XM31
 
@@ -156,7 +126,40 @@ XM61 FB2 R4  VDD VDD sg13_lv_pmos w=1u   l=0.13u           $ as XM31
 * metastable point every clock.
 XM70 STROBE P1  VSS VSS sg13_lv_nmos w=1u l=0.13u          $ two comparators, about 60 fF
 XM72 STROBE RST VSS VSS sg13_lv_nmos w=1u l=0.13u          $ as XM70
-XM71 SN3    P1  VDD VDD sg13_lv_pmos w=4u l=0.13u          $ series pair, twice the width of a single PMOS
-XM73 STROBE RST SN3 VDD sg13_lv_pmos w=4u l=0.13u          $ as XM71
+XM71 SN3    RST VDD VDD sg13_lv_pmos w=4u l=0.13u          $ series pair, twice the width of a single PMOS
+XM73 STROBE P1  SN3 VDD sg13_lv_pmos w=4u l=0.13u          $ P1 switches last, so next to STROBE
+
+* ==============================================================================
+* Estimated wire loads
+* ==============================================================================
+
+* Every internal net carries about 20 um of wire, as it would once drawn. A
+* floating stack node without it made the Newton iterate run away a few
+* tenths of a nanosecond after a CLK edge.
+Cw_ckb  CKB  VSS 2f
+Cw_ck   CK   VSS 2f
+Cw_s1   S1   VSS 2f
+Cw_n1   N1   VSS 2f
+Cw_a1   A1   VSS 2f
+Cw_b1   B1   VSS 2f
+Cw_l1a  L1A  VSS 2f
+Cw_r1   R1   VSS 2f
+Cw_d1a  D1A  VSS 2f
+Cw_d1b  D1B  VSS 2f
+Cw_l2a  L2A  VSS 2f
+Cw_r2   R2   VSS 2f
+Cw_fb1  FB1  VSS 2f
+Cw_s2   S2   VSS 2f
+Cw_n2   N2   VSS 2f
+Cw_a2   A2   VSS 2f
+Cw_b2   B2   VSS 2f
+Cw_l3a  L3A  VSS 2f
+Cw_r3   R3   VSS 2f
+Cw_d2a  D2A  VSS 2f
+Cw_d2b  D2B  VSS 2f
+Cw_l4a  L4A  VSS 2f
+Cw_r4   R4   VSS 2f
+Cw_fb2  FB2  VSS 2f
+Cw_sn3  SN3  VSS 2f
 
 .ends fc_clockgen

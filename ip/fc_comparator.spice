@@ -2,7 +2,7 @@
 * fc_comparator.spice    StrongARM comparator with NAND SR latch
 * ------------------------------------------------------------------------------
 
-.subckt fc_comparator INP INN STROBE Q QB VDD VSS
+.subckt fc_comparator INP INN STROBE RST Q QB VDD VSS
 
 * ==============================================================================
 * StrongARM core
@@ -44,19 +44,43 @@ XM18 RESB  RES  VSS VSS sg13_lv_nmos w=1u   l=0.13u        $ matched to XM14
 XM19 RESB  RES  VDD VDD sg13_lv_pmos w=2u   l=0.13u        $ matched to XM15
 
 * ==============================================================================
-* NAND SR latch
+* SR latch with reset
 * ==============================================================================
 
-* Q = NAND(SETB, QB), set when OUTN falls (INP above INN)
-XM20 Q    SETB VDD VDD sg13_lv_pmos w=1.5u l=0.13u         $ two DAC drivers and the logic input
-XM21 Q    QB   VDD VDD sg13_lv_pmos w=1.5u l=0.13u         $ as XM20
-XM22 Q    SETB NQ  VSS sg13_lv_nmos w=1.5u l=0.13u         $ stack of two, as wide as the PMOS
-XM23 NQ   QB   VSS VSS sg13_lv_nmos w=1.5u l=0.13u         $ as XM22
+* RST forces Q low and so QB high. Without it both gates of the NAND latch sat
+* at mid-rail in the operating point, which half-opened both reference
+* selects of stage 1 and shorted VREFP to VREFN.
+
+* Q = NOT(SETB.QB + RST), set when OUTN falls (INP above INN)
+XM28 QP   RST  VDD VDD sg13_lv_pmos w=3u   l=0.13u         $ in series with both pull-ups, twice as wide
+XM20 Q    SETB QP  VDD sg13_lv_pmos w=1.5u l=0.13u         $ two DAC drivers and the logic input
+XM21 Q    QB   QP  VDD sg13_lv_pmos w=1.5u l=0.13u         $ as XM20
+XM22 Q    QB   NQ  VSS sg13_lv_nmos w=1.5u l=0.13u         $ stack of two, QB switches last
+XM23 NQ   SETB VSS VSS sg13_lv_nmos w=1.5u l=0.13u         $ as XM22
+XM29 Q    RST  VSS VSS sg13_lv_nmos w=0.5u l=0.13u         $ holds Q low during reset only
 
 * QB = NAND(RESB, Q)
 XM24 QB   RESB VDD VDD sg13_lv_pmos w=1.5u l=0.13u         $ matched to XM20 for equal edges
 XM25 QB   Q    VDD VDD sg13_lv_pmos w=1.5u l=0.13u         $ matched to XM21
-XM26 QB   RESB NQB VSS sg13_lv_nmos w=1.5u l=0.13u         $ matched to XM22
-XM27 NQB  Q    VSS VSS sg13_lv_nmos w=1.5u l=0.13u         $ matched to XM23
+XM26 QB   Q    NQB VSS sg13_lv_nmos w=1.5u l=0.13u         $ stack of two, Q switches last
+XM27 NQB  RESB VSS VSS sg13_lv_nmos w=1.5u l=0.13u         $ matched to XM23
+
+* ==============================================================================
+* Estimated wire loads
+* ==============================================================================
+
+* every internal net, about 20 um of wire, equal on both sides
+Cw_tail TAIL VSS 2f
+Cw_dip  DIP  VSS 2f
+Cw_din  DIN  VSS 2f
+Cw_outp OUTP VSS 2f
+Cw_outn OUTN VSS 2f
+Cw_set  SET  VSS 2f
+Cw_setb SETB VSS 2f
+Cw_res  RES  VSS 2f
+Cw_resb RESB VSS 2f
+Cw_qp   QP   VSS 2f
+Cw_nq   NQ   VSS 2f
+Cw_nqb  NQB  VSS 2f
 
 .ends fc_comparator

@@ -18,8 +18,8 @@ XM2  YB   Y    VDD  VDD sg13_lv_pmos w=1u   l=0.13u        $ twice XM1
 * SPB = NAND(P2D, Y)
 XM3  SPB  P2D  VDD  VDD sg13_lv_pmos w=3u   l=0.13u        $ 0.1 pF line, below 1 ns at ss_cold
 XM4  SPB  Y    VDD  VDD sg13_lv_pmos w=3u   l=0.13u        $ as XM3
-XM5  SPB  Y    NP   VSS sg13_lv_nmos w=3u   l=0.13u        $ stack of two, twice the single width
-XM6  NP   P2D  VSS  VSS sg13_lv_nmos w=3u   l=0.13u        $ as XM5
+XM5  SPB  P2D  NP   VSS sg13_lv_nmos w=3u   l=0.13u        $ stack of two, P2D switches last
+XM6  NP   Y    VSS  VSS sg13_lv_nmos w=3u   l=0.13u        $ as XM5
 
 * SP = NOT SPB
 XM7  SP   SPB  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u        $ 0.1 pF line, fan-out of four from SPB
@@ -32,11 +32,20 @@ XM8  SP   SPB  VDD  VDD sg13_lv_pmos w=3u   l=0.13u        $ twice XM7 for equal
 * SNB = NAND(P2D, YB)
 XM9  SNB  P2D  VDD  VDD sg13_lv_pmos w=3u   l=0.13u        $ as XM3
 XM10 SNB  YB   VDD  VDD sg13_lv_pmos w=3u   l=0.13u        $ as XM4
-XM11 SNB  YB   NN   VSS sg13_lv_nmos w=3u   l=0.13u        $ as XM5
-XM12 NN   P2D  VSS  VSS sg13_lv_nmos w=3u   l=0.13u        $ as XM6
+XM11 SNB  P2D  NN   VSS sg13_lv_nmos w=3u   l=0.13u        $ as XM5
+XM12 NN   YB   VSS  VSS sg13_lv_nmos w=3u   l=0.13u        $ as XM6
 
 * SN = NOT SNB
 XM13 SN   SNB  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u        $ as XM7
 XM14 SN   SNB  VDD  VDD sg13_lv_pmos w=3u   l=0.13u        $ as XM8
+
+* ==============================================================================
+* Estimated wire loads
+* ==============================================================================
+
+* every internal net, about 20 um of wire
+Cw_yb YB VSS 2f
+Cw_np NP VSS 2f
+Cw_nn NN VSS 2f
 
 .ends fc_dacdrive

@@ -17,7 +17,7 @@ Xclock    CLK RST P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD VSS fc_clockgen
 
 Xint1     VINP VINN VREFP VREFN VCM V1P V1N VBN VBP VBPC VBNC
 +         P1 P1B P1D P1DB P2 P2B P2D P2DB DP DPB DN DNB RST VDD VSS fc_integrator1
-Xcmp1     V1P V1N STROBE Y1 Y1B VDD VSS fc_comparator
+Xcmp1     V1P V1N STROBE RST Y1 Y1B VDD VSS fc_comparator
 Xdac1     Y1 P2D DP DPB DN DNB VDD VSS fc_dacdrive
 
 * ==============================================================================
@@ -28,7 +28,7 @@ Xdac1     Y1 P2D DP DPB DN DNB VDD VSS fc_dacdrive
 * and no delay to stage 1's.
 Xint2     V1P V1N VREFP VREFN VCM V2P V2N VBN VBP VBPC VBNC
 +         P1 P1B P1D P1DB P2 P2B P2D P2DB AP APB AN ANB FP FPB FN FNB RST VDD VSS fc_integrator2
-Xcmp2     V2P V2N STROBE Y2 Y2B VDD VSS fc_comparator
+Xcmp2     V2P V2N STROBE RST Y2 Y2B VDD VSS fc_comparator
 Xdac2y    Y1 P2D AP APB AN ANB VDD VSS fc_dacdrive
 Xdac2f    Y2 P2D FP FPB FN FNB VDD VSS fc_dacdrive
 
