@@ -9,8 +9,8 @@ firstcascade review
 1. Findings
 ===========
 
-The plan was worked through by hand and with an ideal model of the cascade
-before any circuit was drawn, and again in a second pass on the finished
+Before any circuit was drawn, each case below was computed from the plan's
+figures or run on an ideal model of the cascade, in two passes over the
 plan. The table below gives each case that held, with the change it made and
 the run that now covers it. A key in the last column with a colon is a row of
 ``signoff/firstcascade.toml``; a key without one is on the pending list
@@ -102,3 +102,74 @@ because its part is not built yet.
        ``spec:code_algebra``, pending until the whole-modulator transient
        completes; ``tests/test_mod_post.py`` shows the dead and crossed
        cases on an ideal cascade
+
+2. Findings on the landed design
+================================
+
+The first landing was then rerun block by block and as a whole modulator
+(Review of the first landing, sections 2 to 4). The table below gives each
+finding with its repair, or the pending key where the repair is not done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The whole-modulator transient stopped with a timestep of delmin/8 a
+       few tenths of a nanosecond after a CLK edge: mode L at tt at clock
+       10, mode H at tt at clock 289.5 and at ff_cold at clock 66.5.
+     - high
+     - Every bench that drives CLK builds each edge from two half-swing
+       ramps in series. Every internal net of fc_clockgen, fc_comparator
+       and fc_dacdrive carries 2 fF of estimated wire, and every series
+       stack has its late input next to the output. The whole-modulator
+       benches keep reltol=1e-4, because at 5e-4 they still stopped after
+       a rising CLK edge (``doc/failures.rst``, 2.3).
+     - ``spec:convert_h`` at four corners and ``spec:convert_l`` (benches
+       ``mod_h``, ``mod_l``); ``spec:clock_gap``, ``spec:comp_decide``,
+       ``spec:dac_delay`` at four corners
+   * - F2
+     - The operating point failed at ss_cold, and elsewhere both SR latches
+       sat half set, so 0.72 mA flowed from VREFP to VREFN at the start.
+     - high
+     - RST holds each comparator's Q low through an AOI gate. The
+       whole-modulator benches ramp the supply, references, bias and input
+       from zero with RST high, so the operating point is all zero.
+     - ``spec:reset_ref`` (VREFP current over the reset clocks, bench
+       ``mod_h``); ``spec:convert_h`` at ss_cold
+   * - F3
+     - The mode H deck cost 3.3 to 3.5 CPU s a clock, most of it in the
+       24 delay stages of fc_clockgen switching one after another.
+     - medium
+     - The delays are two inverters with 2.2 um channels per chain. The
+       README gives each bench's CPU time from one CI run.
+     - ``spec:clock_gap`` at four corners; README section 5
+   * - F4
+     - OTA1's DC gain is 48.3 dB at ss_hot at the edge of the swing, and
+       the leakage it leaves costs several dB of SNDR in an ideal cascade.
+     - high
+     - Not repaired yet.
+     - pending row ``gain_ota1``
+   * - F5
+     - With every whole-modulator run completing, CI needs about 156 CPU
+       minutes, more than a 2-core machine gives in 120 minutes.
+     - medium
+     - Not repaired yet. README section 5 gives the CPU minutes of each
+       bench.
+     - README section 5
+   * - F6
+     - The DC figures take their codes from an Icarus replay of fc_cancel
+       on the recorded decisions, not from fc_cancel as it ran in the loop.
+     - medium
+     - Not repaired yet.
+     - pending key ``cosim_codes``
+   * - F7
+     - This document said that the plan was worked through by hand.
+     - low
+     - It now says what was computed and run.
+     - this document
