@@ -156,8 +156,9 @@ finding with its repair, or the pending key where the repair is not done.
      - Not repaired yet.
      - pending row ``gain_ota1``
    * - F5
-     - With every whole-modulator run completing, CI needs about 156 CPU
-       minutes, more than a 2-core machine gives in 120 minutes.
+     - With every whole-modulator run completing, the ``.ci/run`` of commit
+       bdc5715 took 197 CPU minutes, more than a 2-core machine gives in
+       120 minutes.
      - medium
      - Not repaired yet. README section 5 gives the CPU minutes of each
        bench.

@@ -35,20 +35,24 @@ sg13_lv MOS, cap_cmim and rppd; the logic is SystemVerilog.
 
 ## 2. Results
 
-The table below gives the main figures. Every figure comes from the schematic
-(hand-written SPICE with junction areas and estimated wire loads, no layout)
-and names the run that made it. The model, the drawn first integrator and the
-datasheet are not built yet, so every row that needs them stands in
-`signoff/pending`.
-
-The figures below come from the `signoff run signoff/firstcascade.toml`
-inside `.ci/run` on a clean clone of commit 88f48b4, on the schematic
-(hand-written SPICE with junction areas and estimated wire loads, no
-layout). The logic figures come from Icarus and from the stock OpenROAD flow
-in the same run.
+The table below gives the main figures. Every figure comes from the
+`signoff run signoff/firstcascade.toml` inside one `.ci/run` on a clean clone
+of commit bdc5715, on the schematic (hand-written SPICE with junction areas
+and estimated wire loads, no layout). The logic figures come from Icarus and
+from the stock OpenROAD flow in the same run. The model, the drawn first
+integrator and the datasheet are not built yet, so every row that needs them
+stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
+| DC conversion error, mode H (`mod_h.error_pct`) | <= 2.5 % | 0.046 | 0.048 | 0.048 | 0.020 |
+| Triangle-weighted mean, mode H, input +0.3001 FS | | 0.29966 | 0.29966 | 0.29966 | 0.29990 |
+| Power, mode H (`mod_h.power_uw`) | <= 500 uW | 226.5 | 202.0 | 202.5 | 251.0 |
+| Interstage gain, fitted (`mod_h.interstage_gain`, own row) | 0.97 to 1.03 | 1.00007 | 1.00008 | 1.00003 | 1.00004 |
+| E1 weight, fitted (`mod_h.e1_match`, own row) | 0.95 to 1.05 | 0.9930 | 0.9972 | 0.9964 | 0.9899 |
+| Clocks on which Y2 follows V2 (`mod_h.y2_follow_pct`, own row) | >= 95 % | 100 | 99.6 | 100 | 100 |
+| Codes off the algebra (`mod_h.code_mismatches`, own row) | 0 | 0 | 0 | 0 | 0 |
+| VREFP current during reset (`mod_h.reset_ref_ua`, own row) | <= 20 uA | 2.61 | 2.90 | 2.89 | 2.34 |
 | OTA1 phase margin (`ota1_ac.pm_deg`) | >= 55 deg | 73.8 | 74.4 | 76.0 | 71.5 |
 | OTA1 phase margin, mode L (`ota1_ac.pm_deg`, own row) | >= 55 deg | 83.9 | 84.1 | 84.6 | 83.2 |
 | OTA1 common-mode margin (`ota1_ac.cm_pm_deg`) | >= 45 deg | 91.0 | 92.6 | 93.5 | 90.6 |
@@ -57,15 +61,21 @@ in the same run.
 | OTA1 DC gain, worst over the swing (`ota1_ac.dc_gain_db`, own row) | >= 70 dB | 63.1 | 56.1 | 48.3 | 65.8 |
 | OTA2 DC gain, worst over the swing (`ota2_ac.dc_gain_db`, own row) | >= 50 dB | 63.5 | 59.6 | 49.5 | 65.9 |
 | Input-referred noise at 70 C (`noise_h.noise_uv`, estimate from .noise) | <= 16 uV | 12.6 | 12.7 | 12.7 | 12.7 |
-| Integrator 1 settling error (`int1_settle.settle_pct`) | <= 0.1 % | 0.0008 | 0.00003 | 0.0045 | 0.0015 |
-| Start-up common-mode error (`startup.cm_error_mv`) | <= 30 mV | 9.3 | 9.7 | 9.8 | 11.6 |
-| Least phase gap (`clockgen.gap_min_ns`, own row) | >= 1.5 ns | 2.92 | 3.63 | 4.23 | 2.20 |
-| P2 width (`clockgen.p2_width_ns`, own row) | >= 230 ns | 238.2 | 236.8 | 235.5 | 239.7 |
-| Comparator decision for 1 mV (`comparator.t_decide_ns`, own row) | <= 5 ns | 0.77 | 1.22 | 1.22 | 0.54 |
-| Reference select after P2D (`dacdrive.delay_ns`, own row) | <= 2 ns | 0.31 | 0.48 | 0.49 | 0.22 |
-| DC conversion, mode H (`mod_h.error_pct`) | <= 2.5 % | not measured | not measured | not measured | not measured |
-| Power, mode H (`mod_h.power_uw`) | <= 500 uW | not measured | | | |
-| DC conversion and power, mode L (`mod_l`) | <= 2.5 %, <= 70 uW | not measured | | | |
+| Integrator 1 settling error (`int1_settle.settle_pct`) | <= 0.1 % | 0.0011 | 0.00007 | 0.0032 | 0.0016 |
+| Start-up common-mode error (`startup.cm_error_mv`) | <= 30 mV | 9.1 | 9.7 | 9.8 | 12.1 |
+| Least phase gap (`clockgen.gap_min_ns`, own row) | >= 1.5 ns | 2.90 | 3.62 | 4.30 | 2.17 |
+| P2 width (`clockgen.p2_width_ns`, own row) | >= 230 ns | 237.4 | 235.8 | 234.3 | 239.0 |
+| Comparator decision for 1 mV (`comparator.t_decide_ns`, own row) | <= 5 ns | 0.88 | 1.37 | 1.37 | 0.62 |
+| Reference select after P2D (`dacdrive.delay_ns`, own row) | <= 2 ns | 0.32 | 0.48 | 0.49 | 0.23 |
+
+Mode L runs on transistors at tt alone. Its DC conversion error is 0.010 %
+of full scale (`mod_l.error_pct`, limit 2.5 %, weighted mean -0.29990 FS for
+an input of -0.30001 FS), its power 15.6 uW (`mod_l.power_uw`, limit 70 uW),
+its fitted interstage gain 1.00006 and its E1 weight 0.9927. The
+comparator offset over 30 mismatch samples at tt is 14.4 mV at 3 sigma
+(limit 30 mV). The power is read at the supply pin, which sits 1 % below the
+corner's supply behind the bench's 50 ohm source, plus the power that the
+bench's references and bias current deliver.
 
 | Logic row | Limit | Figure |
 |---|---|---|
@@ -74,14 +84,8 @@ in the same run.
 | Setup and hold slack, routed, slow and fast Liberty with 5 % derate (`logic_flow`) | >= 0 ns | 189.1 and 0.106 ns |
 | Route violations (`logic_flow.route_violations`) | 0 | 0 |
 
-The whole-modulator transient does not complete yet. In mode H it runs past
-the bench limit of 45 minutes at tt and ss_hot, the operating point fails at
-ss_cold, and ngspice stops with a timestep too small at clock 66 of 322 at
-ff_cold; in mode L it stops at clock 10 at tt.
-Those rows stand in `signoff/pending` with the cause and the steps taken
-(`doc/failures.rst`). The operating point of the OTAs and the bias alone
-draws 226 uW in mode H and 20.3 uW in mode L at tt (schematic, from a
-`signoff sim` of the OTA benches).
+The OTA gains are the two rows still missed, and they stand in
+`signoff/pending` with their figures.
 
 ## 3. Use
 
@@ -97,8 +101,7 @@ is signed off; `SIGNOFF OPEN` means every miss stands on the pending list.
 | `make signoff` | `signoff run` on each configuration in `signoff/`. |
 | `sh flow/run_flow.sh` | fc_cancel through the stock OpenROAD flow, printing slack and route violations. |
 
-`make run` does not yet reach its figures: the mode H transient runs past
-the bench limit of 45 minutes (section 5).
+`make run` takes about 30 CPU minutes (section 5).
 
 CI (`.ci/run`) installs what it uses, builds the co-simulation model of the
 logic, runs `make test`, prints `signoff/pending` and runs `signoff run` on
@@ -119,10 +122,27 @@ every configuration.
 
 ## 5. CPU time
 
-One mod_h run at tt, 322 clocks with fc_cancel in the loop, runs at about
-11 CPU seconds a clock with gear integration at reltol=5e-4 (a `signoff
-sim` of commit 29f9eb3 stopped at clock 52 after 9.5 CPU minutes), so a
-whole run needs about 60 CPU minutes against the plan's 15. In CI the mode H
-runs at tt and ss_hot reach the bench limit of 45 minutes. The whole
-`.ci/run` of commit 88f48b4 took 45.5 minutes on 8 cores (215 CPU minutes)
-against the plan's 30.
+The table below gives the CPU minutes of each bench's ngspice runs, summed
+over its corners or samples, in the `.ci/run` of commit bdc5715 on an 8-core
+machine with nothing else running. They were read from each ngspice
+process's CPU time while it ran, sampled every 2 s, so a bench shorter than
+that reads low.
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| mod_h | tt, ss_cold, ss_hot, ff_cold | 117.9 (29.1 at tt) |
+| mod_l | tt | 34.9 |
+| startup | four corners | 22.8 |
+| int1_settle | four corners | 9.0 |
+| comparator_offset | 30 samples at tt | 6.1 |
+| cancel_cosim | tt | 1.7 |
+| comparator, clockgen, dacdrive | four corners each | 1.8 |
+| ota1_ac, ota2_ac, noise_h | four corners each | under 0.5 |
+
+One mod_h run at tt takes 29.1 CPU minutes for 322 clocks (5.4 CPU seconds
+a clock) with gear integration at reltol=1e-4, against the plan's 15. At
+reltol=5e-4 it would take about half as long, but Newton then ran away
+every 10 to 40 clocks (`doc/failures.rst`, 2.3). The whole `.ci/run` took
+35.3 minutes on 8 cores and 197 CPU minutes, against the plan's 30 minutes,
+and more than the 150 CPU minutes that would let it pass on a 2-core
+machine within CI's 120 minutes.
