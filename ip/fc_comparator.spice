@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* fc_comparator.spice    StrongARM comparator with NAND SR latch
+* fc_comparator.spice    StrongARM comparator with resettable SR latch
 * ------------------------------------------------------------------------------
 
 .subckt fc_comparator INP INN STROBE RST Q QB VDD VSS
