@@ -7,8 +7,8 @@
 .include $ROOT/ip/fc_modulator.spice
 
 * The run keeps the configuration's gear integration at reltol=1e-4. At
-* reltol=5e-4 Newton ran away to NaN every 10 to 40 clocks a few nanoseconds
-* after a rising CLK edge, and now and then during the supply ramp.
+* reltol=5e-4 Newton ran away to NaN within 1 to 24 clocks after reset, a few
+* nanoseconds after a rising CLK edge, and now and then during the supply ramp.
 
 .param tclk     = {1/fclk}
 .param tramp    = 5u

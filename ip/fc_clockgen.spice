@@ -44,7 +44,7 @@ XM20 P1B B1  VSS VSS sg13_lv_nmos w=4u   l=0.13u ng=2      $ as XM18
 XM21 P1B B1  VDD VDD sg13_lv_pmos w=8u   l=0.13u ng=4      $ as XM19
 
 * early-to-late delay
-XD1NA L1A  B1   VSS VSS sg13_lv_nmos w=0.3u l=2.2u $ long channel, about 0.9 ns a stage at ff_cold
+XD1NA L1A  B1   VSS VSS sg13_lv_nmos w=0.3u l=2.2u $ long channel, 2.17 ns least gap at ff_cold
 XD1PA L1A  B1   VDD VDD sg13_lv_pmos w=0.6u l=2.2u $ twice the NMOS width
 XD1NB R1   L1A  VSS VSS sg13_lv_nmos w=0.3u l=2.2u $ as XD1NA
 XD1PB R1   L1A  VDD VDD sg13_lv_pmos w=0.6u l=2.2u $ as XD1PA

@@ -142,7 +142,7 @@ that reads low.
 One mod_h run at tt takes 29.1 CPU minutes for 322 clocks (5.4 CPU seconds
 a clock) with gear integration at reltol=1e-4, against the plan's 15. At
 reltol=5e-4 it would take about half as long, but Newton then ran away
-every 10 to 40 clocks (`doc/failures.rst`, 2.3). The whole `.ci/run` took
-35.3 minutes on 8 cores and 197 CPU minutes, against the plan's 30 minutes,
+within 1 to 24 clocks after reset (`doc/failures.rst`, 2.3). The whole
+`.ci/run` took 35.3 minutes on 8 cores and 197 CPU minutes, against the plan's 30 minutes,
 and more than the 150 CPU minutes that would let it pass on a 2-core
 machine within CI's 120 minutes.
