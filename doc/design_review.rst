@@ -52,7 +52,8 @@ because its part is not built yet.
      - Mid-rail switches use longer channels (the threshold of this PDK falls
        with length), sized for at most 1 kohm at 0.60 V at ss_cold, with
        their junctions counted in the summing-node parasitic.
-     - bench ``sw_ron``; ``spec:settle_h`` at ss_cold
+     - ``spec:switch_ron`` at every corner (bench ``sw_ron``);
+       ``spec:settle_h`` at ss_cold
    * - R4
      - If stage 2 is wired like stage 1 it integrates -E1, the first-order
        error is doubled instead of cancelled (about 48 dB), and neither a DC
