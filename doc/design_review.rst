@@ -168,8 +168,13 @@ finding with its repair, or the pending key where the repair is not done.
      - The DC figures take their codes from an Icarus replay of fc_cancel
        on the recorded decisions, not from fc_cancel as it ran in the loop.
      - medium
-     - Not repaired yet.
-     - pending key ``cosim_codes``
+     - The DC figures read the three output bits of fc_cancel from the
+       loop after each rising CLK edge. The replay and the algebra on the
+       sampled decisions check every code of the window. On the records of
+       the mode H runs at four corners and the mode L run at tt, the
+       figures are unchanged and no code differs.
+     - ``spec:convert_h``, ``spec:code_algebra`` (bench ``mod_h``);
+       ``tests/test_mod_post.py``
    * - F7
      - This document said that the plan was worked through by hand.
      - low

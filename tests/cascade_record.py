@@ -34,8 +34,16 @@ def run_cascade(x, clocks, reset_clocks, v1_sign=1.0, y1_sign=1.0, y2_gain=1.0, 
     return v1, v2, y1, y2
 
 
+def loop_bits(y1, y2, reset_clocks, lag=0, sign=1):
+    """Output bits of fc_cancel in the loop for each clock, LSB first."""
+    levels = [(0, 0, 0)] + [(int(clock > reset_clocks), int(y1[clock - 1] > 0), int(y2[clock - 1] > 0))
+                            for clock in range(1, len(y1))]
+    codes = sign * replay_model(levels, lag)
+    return [(codes & 7) >> index & 1 for index in range(3)]
+
+
 def write_record(folder, x=0.3, clocks=330, reset_clocks=64, period=1 / 2.048e6,
-                 vdd=1.2, **faults):
+                 vdd=1.2, loop_lag=0, loop_sign=1, **faults):
     """Stepwise waveforms as a deck writes them, with mod_info.txt beside."""
     v1, v2, y1, y2 = run_cascade(x, clocks, reset_clocks, **faults)
     steps = clocks * POINTS
@@ -56,8 +64,13 @@ def write_record(folder, x=0.3, clocks=330, reset_clocks=64, period=1 / 2.048e6,
     dec1 = np.where(y1[last] > 0, vdd, 0.0)
     dec2 = np.where(y2[last] > 0, vdd, 0.0)
 
-    columns = [time, clk, rst, out1, out2, dec1, dec2]
-    names = "time clock reset v1 v2 dec1 dec2"
+    # code bits settle a few points after each rising edge
+    settled = np.clip(np.where(phase >= 2, clock, clock - 1), 0, clocks - 1)
+    bits = [np.where(bit[settled] > 0, vdd, 0.0)
+            for bit in loop_bits(y1, y2, reset_clocks, loop_lag, loop_sign)]
+
+    columns = [time, clk, rst, out1, out2, dec1, dec2] + bits
+    names = "time clock reset v1 v2 dec1 dec2 bit0 bit1 bit2"
     np.savetxt(f"{folder}/mod_samples.txt", np.column_stack(columns), header=names, comments="")
     with open(f"{folder}/mod_info.txt", "w") as handle:
         handle.write(f"vdd_pin = {vdd}\nvin_diff = {x * VREF}\nvref_diff = {VREF}\n")

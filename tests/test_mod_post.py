@@ -112,9 +112,11 @@ def test_stuck_decisions_cannot_be_fitted():
         fm.fit_stages(v, v, np.sign(v + 1e-9), np.ones(64))
 
 
-def test_logic_one_clock_late_is_counted(tmp_path):
+def test_replay_one_clock_late_is_counted(tmp_path):
     result = figures(tmp_path, lag=1)
     assert result["code_mismatches"] > 10
+    assert result["replay_mismatches"] > 10
+    assert result["algebra_mismatches"] == 0
 
 
 def test_inverted_clock_breaks_the_fit(tmp_path):
@@ -122,12 +124,74 @@ def test_inverted_clock_breaks_the_fit(tmp_path):
     path = tmp_path / "mod_samples.txt"
     data = np.loadtxt(path, skiprows=1)
     data[:, 1] = 1.2 - data[:, 1]
-    np.savetxt(path, data, header="time clock reset v1 v2 dec1 dec2", comments="")
+    np.savetxt(path, data, header="time clock reset v1 v2 dec1 dec2 bit0 bit1 bit2", comments="")
     try:
         result = mod_post.measure(str(tmp_path), replay=cascade_record.replay_model)
     except fm.MeasureError:
         return
     assert result["code_mismatches"] > 10 or abs(result["interstage_gain"] - 1) > 0.05
+
+
+# ==============================================================================
+# Codes of fc_cancel in the loop
+# ==============================================================================
+
+def test_loop_codes_agree_with_replay_and_algebra(tmp_path):
+    result = figures(tmp_path, x=0.3)
+    assert result["replay_mismatches"] == 0
+    assert result["algebra_mismatches"] == 0
+
+
+def test_figures_take_the_loop_codes(tmp_path):
+    result = figures(tmp_path, x=0.3, loop_sign=-1)
+    assert result["mean_weighted_fs"] == pytest.approx(-0.3, abs=2e-4)
+    assert result["error_pct"] == pytest.approx(60.0, abs=0.05)
+    assert result["code_mismatches"] > 200
+
+
+def test_loop_one_clock_late_is_counted(tmp_path):
+    result = figures(tmp_path, loop_lag=1)
+    assert result["replay_mismatches"] > 10
+    assert result["algebra_mismatches"] > 10
+    assert result["code_mismatches"] >= result["replay_mismatches"]
+
+
+def bit_record(codes, vdd=1.2):
+    bits = np.array(codes) & 7
+    return {f"bit{index}": np.where(bits >> index & 1, vdd, 0.0) for index in range(3)}
+
+
+def test_loop_bits_decode_in_both_orders():
+    time = np.arange(4.0)
+    for codes in ([3, 1, -1, -3], [-3, -1, 1, 3]):
+        decoded = mod_post.loop_codes(time, bit_record(codes), time, 1.2)
+        assert list(decoded) == codes
+
+
+def test_swapped_bit_order_fails():
+    time = np.arange(2.0)
+    record = bit_record([3, 1])
+    record["bit0"], record["bit2"] = record["bit2"], record["bit0"]
+    with pytest.raises(fm.MeasureError):
+        mod_post.loop_codes(time, record, time, 1.2)
+
+
+def test_loop_bit_between_the_rails_fails(tmp_path, replay_program):
+    cascade_record.write_record(str(tmp_path))
+    path = tmp_path / "mod_samples.txt"
+    data = np.loadtxt(path, skiprows=1)
+    data[-2000:, 8] = 0.6
+    np.savetxt(path, data, header="time clock reset v1 v2 dec1 dec2 bit0 bit1 bit2", comments="")
+    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path), "--replay", replay_program]) == 1
+
+
+def test_missing_loop_bits_fail(tmp_path, capsys, replay_program):
+    cascade_record.write_record(str(tmp_path))
+    path = tmp_path / "mod_samples.txt"
+    data = np.loadtxt(path, skiprows=1)
+    np.savetxt(path, data[:, :9], header="time clock reset v1 v2 dec1 dec2 bit0 bit1", comments="")
+    assert mod_post.main(["--mode", "h", "--folder", str(tmp_path), "--replay", replay_program]) == 1
+    assert "no column bit2" in capsys.readouterr().err
 
 
 # ==============================================================================
@@ -169,7 +233,8 @@ def test_success_prints_every_figure(tmp_path, capsys, replay_program):
     cascade_record.write_record(str(tmp_path))
     assert mod_post.main(["--mode", "h", "--folder", str(tmp_path), "--replay", replay_program]) == 0
     printed = capsys.readouterr().out
-    for name in ("error_pct", "error_plain_pct", "interstage_gain", "e1_match", "code_mismatches"):
+    for name in ("error_pct", "error_plain_pct", "interstage_gain", "e1_match", "code_mismatches",
+                 "replay_mismatches", "algebra_mismatches"):
         assert f"\n{name} = " in "\n" + printed
 
 

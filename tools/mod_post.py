@@ -2,9 +2,10 @@
 # ------------------------------------------------------------------------------
 # mod_post.py    DC conversion figures of a modulator transient
 # ------------------------------------------------------------------------------
-"""Reads mod_samples.txt and mod_info.txt from the run folder, replays the
-recorded stage decisions through fc_cancel in Icarus, and prints the figures
-of the whole-modulator benches as name = number."""
+"""Reads mod_samples.txt and mod_info.txt from the run folder and prints the
+figures of the whole-modulator benches as name = number. The DC figures take
+the codes that fc_cancel produced in the loop. An Icarus replay of fc_cancel
+on the recorded decisions and the cancellation algebra check those codes."""
 
 import argparse
 import os
@@ -17,7 +18,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fc_measure as fm  # noqa: E402
 
-COLUMNS = ["time", "clock", "reset", "v1", "v2", "dec1", "dec2"]
+COLUMNS = ["time", "clock", "reset", "v1", "v2", "dec1", "dec2", "bit0", "bit1", "bit2"]
 REPLAY = os.path.join("build", "cosim", "fc_cancel_replay.vvp")
 INFO = ["vdd_pin", "vin_diff", "vref_diff"]
 
@@ -48,6 +49,12 @@ def read_info(path):
         if name not in values:
             raise fm.MeasureError(f"{path} has no {name}")
     return values
+
+
+def loop_codes(time, record, at, high):
+    """Codes of fc_cancel in the loop, from its three output bits in two's complement."""
+    bits = [fm.logic_level(fm.sample(time, record[f"bit{index}"], at), high) for index in range(3)]
+    return fm.check_codes(bits[0] + 2 * bits[1] - 4 * bits[2])
 
 
 def replay_vvp(levels, program=REPLAY):
@@ -89,7 +96,7 @@ def measure(folder, replay=replay_vvp):
         raise fm.MeasureError("too few clock edges")
     period = float(np.median(np.diff(rising)))
 
-    # fc_cancel on the decisions as they stood just before each rising edge
+    # replay of fc_cancel on the decisions as they stood before each rising edge
     clocked = rising[rising - period / 8 > time[0]]
     before = clocked - period / 8
     levels = np.column_stack([
@@ -103,7 +110,8 @@ def measure(folder, replay=replay_vvp):
     if len(after) < fm.WINDOW:
         raise fm.MeasureError(f"only {len(after)} rising edges after reset")
     edges = clocked[after[:fm.WINDOW]]
-    codes = fm.check_codes(replayed[after[:fm.WINDOW]])
+    codes = loop_codes(time, record, edges + period / 2, high)
+    replayed = fm.check_codes(replayed[after[:fm.WINDOW]])
 
     # stage samples at each strobe after the release
     strobes = falling[(falling > release) & (falling + period / 4 < time[-1])]
@@ -115,13 +123,15 @@ def measure(folder, replay=replay_vvp):
     y2 = 2 * fm.logic_level(fm.sample(time, record["dec2"], strobes + period / 4), high) - 1
     fit = fm.fit_stages(v1, v2, y1, y2)
 
-    # logic against the algebra on the same decisions
+    # codes in the loop against the replay and the algebra on the same decisions
     expected = fm.cancel(y1, y2)
     decided = np.searchsorted(strobes, edges) - 1 - LOGIC_LAG
     usable = (decided >= 0) & (decided < len(expected))
     if usable.sum() < fm.WINDOW // 2:
         raise fm.MeasureError("too few codes line up with the strobes")
-    mismatches = int(np.sum(codes[usable] != expected[decided[usable]]))
+    off_replay = codes != replayed
+    off_algebra = np.zeros(fm.WINDOW, dtype=bool)
+    off_algebra[usable] = codes[usable] != expected[decided[usable]]
 
     x = info["vin_diff"] / info["vref_diff"]
     weighted = fm.weighted_mean(codes)
@@ -132,7 +142,9 @@ def measure(folder, replay=replay_vvp):
         "mean_plain_fs": plain,
         "error_pct": 100 * abs(weighted - x),
         "error_plain_pct": 100 * abs(plain - x),
-        "code_mismatches": mismatches,
+        "code_mismatches": int(np.sum(off_replay | off_algebra)),
+        "replay_mismatches": int(np.sum(off_replay)),
+        "algebra_mismatches": int(np.sum(off_algebra)),
         "a1_fit": -fit["kd"] / info["vref_diff"],
     }
     for name in ("interstage_gain", "e1_match", "y2_follow_pct", "fit1_rms_mv", "fit2_rms_mv"):
