@@ -52,7 +52,8 @@ because its part is not built yet.
      - Mid-rail switches use longer channels (the threshold of this PDK falls
        with length), sized for at most 1 kohm at 0.60 V at ss_cold, with
        their junctions counted in the summing-node parasitic.
-     - bench ``sw_ron``; ``spec:settle_h`` at ss_cold
+     - ``spec:switch_ron`` at every corner (bench ``sw_ron``);
+       ``spec:settle_h`` at ss_cold
    * - R4
      - If stage 2 is wired like stage 1 it integrates -E1, the first-order
        error is doubled instead of cancelled (about 48 dB), and neither a DC
@@ -167,8 +168,13 @@ finding with its repair, or the pending key where the repair is not done.
      - The DC figures take their codes from an Icarus replay of fc_cancel
        on the recorded decisions, not from fc_cancel as it ran in the loop.
      - medium
-     - Not repaired yet.
-     - pending key ``cosim_codes``
+     - The DC figures read the three output bits of fc_cancel from the
+       loop after each rising CLK edge. The replay and the algebra on the
+       sampled decisions check every code of the window. On the records of
+       the mode H runs at four corners and the mode L run at tt, the
+       figures are unchanged and no code differs.
+     - ``spec:convert_h``, ``spec:code_algebra`` (bench ``mod_h``);
+       ``tests/test_mod_post.py``
    * - F7
      - This document said that the plan was worked through by hand.
      - low
