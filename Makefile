@@ -7,10 +7,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/fc_cancel.vvp
 REPLAY  := build/cosim/fc_cancel_replay.vvp
+LAYOUT  := build/layout/fc_integrator1.gds
+KITLAY  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all cosim run test signoff clean
+.PHONY: all cosim layout run test signoff clean
 
-all: cosim
+all: cosim layout
 
 # ==============================================================================
 # Cancellation logic for the transistor benches
@@ -27,6 +29,17 @@ $(REPLAY): rtl/fc_cancel.sv benches/cosim/fc_cancel_replay.sv
 	iverilog -g2012 -o $@ -s fc_cancel_replay $^
 
 # ==============================================================================
+# Layout of the first integrator
+# ==============================================================================
+
+# One run writes fc_ota1.gds and fc_sc1.gds beside fc_integrator1.gds.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/fc_integrator1.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KITLAY) klayout -zz -r $< -rd outdir=$(dir $@)
+
+# ==============================================================================
 # Main job, tests and sign-off
 # ==============================================================================
 
@@ -36,7 +49,7 @@ run: cosim
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -154,22 +154,4 @@ XSWQN2 RTOPN CMFB  P1  P1B  VDD VSS fc_sc1_swcm
 XSWQN3 RBOTN VCM   P2  P2B  VDD VSS fc_sc1_swcm
 XSWQN4 RTOPN VBN   P2  P2B  VDD VSS fc_sc1_swcm
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-* Cs1 bottom plates, 4 x 6.5 fF of Metal5 to substrate and their wire
-CWBOTP BOTP  VSS 36f
-CWBOTN BOTN  VSS 36f
-
-* Cs1 top plates and their switches
-CWTOPP TOPP  VSS 10f
-CWTOPN TOPN  VSS 10f
-
-* refresh capacitor plates
-CWRBP  RBOTP VSS 3f
-CWRBN  RBOTN VSS 3f
-CWRTP  RTOPP VSS 2f
-CWRTN  RTOPN VSS 2f
-
 .ends fc_sc1
