@@ -11,6 +11,15 @@ firstcascade first-integrator settling after a full-scale step
 .include $ROOT/ip/fc_integrator1.spice
 .include $ROOT/ip/fc_integrator2.spice
 
+* The neighbours' schematics, for a configuration that lists only the drawn
+* integrator. Where they are cells, signoff puts its own copies in their place.
+.include $ROOT/ip/fc_bias.spice
+.include $ROOT/ip/fc_clockgen.spice
+.include $ROOT/ip/fc_dacdrive.spice
+.include $ROOT/ip/fc_comparator.spice
+.include $ROOT/ip/fc_ota2.spice
+.include $ROOT/ip/fc_sc2.spice
+
 .param tclk    = {1/2.048meg}
 .param stretch = 1
 .param tstart  = 20n

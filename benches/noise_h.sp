@@ -62,11 +62,13 @@ VPRN xn outn dc 0 ac -1
 IPRP 0  xp   dc 0 ac 0
 IPRN 0  xn   dc 0 ac 0
 
-* estimated wire loads, as in the integrator
-CWSP sump 0 15f
-CWSN sumn 0 15f
-CWOP outp 0 137f
-CWON outn 0 137f
+* The wires that join OTA1 to its network lie only in the extracted
+* integrator. Its extraction less those of fc_ota1 and fc_sc1 leaves 9 to
+* 12 fF on each of these nodes.
+CWSP sump 0 10f
+CWSN sumn 0 10f
+CWOP outp 0 12f
+CWON outn 0 12f
 
 * DC operating point. The inductors are shorts at DC and open at the
 * frequencies measured, so the summing nodes sit at the output voltages as

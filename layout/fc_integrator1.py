@@ -165,17 +165,24 @@ class Channel:
         self.drawer, self.nets = drawer, list(nets)
         self.y = {net: snap(top - 0.5 - k * BUS_PITCH) for k, net in enumerate(self.nets)}
         self.bottom = top - len(self.nets) * BUS_PITCH
+        self.used = {net: [] for net in self.nets}
 
-    def draw(self, x1, x2):
-        self.x1, self.x2 = x1, x2
+    def touch(self, net, x):
+        self.used[net].append(x)
+
+    def draw(self, ports):
+        """Each bus only as long as its taps, and from the left edge for a port."""
         for net in self.nets:
-            self.drawer.box(METAL4, x1, self.y[net] - 0.25, x2, self.y[net] + 0.25)
+            reach = self.used[net] + ([0.0, 2.0] if net in ports else [])
+            if reach:
+                self.drawer.box(METAL4, min(reach) - 0.5, self.y[net] - 0.25, max(reach) + 0.5, self.y[net] + 0.25)
 
     def riser(self, net, x, y):
         """Metal3 from (x, y) to the bus of net."""
         d = self.drawer
         d.box(METAL3, x - 0.15, min(y, self.y[net]) - 0.15, x + 0.15, max(y, self.y[net]) + 0.15)
         d.via3(x, self.y[net])
+        self.touch(net, x)
 
 
 class Column:
@@ -302,8 +309,10 @@ def columns(drawer, channel, x, groups, gap=1.0):
 # ==============================================================================
 
 OTA_PORTS = ["INP", "INN", "OUTP", "OUTN", "CMFB", "VBN", "VBP", "VBPC", "VBNC", "VDD", "VSS"]
+# The inputs lie between supplies, away from the outputs, because any
+# coupling from an output back to an input is multiplied by the gain.
 OTA_BUSES = ["VDD", "VBP", "VBPC", "SRCP", "SRCN", "FOLDP", "FOLDN", "OUTP", "OUTN",
-             "CMFB", "INP", "INN", "TAIL", "TAILS", "SINKP", "SINKN", "VBNC", "VBN", "VSS"]
+             "CMFB", "SINKP", "SINKN", "VBNC", "VSS", "INP", "TAIL", "INN", "VBN", "TAILS"]
 
 # Devices of fc_ota1, row by row from the left. Each column holds the
 # devices listed under it, x offsets in um. The input pair is split in
@@ -361,7 +370,7 @@ def build_ota(layout, labels=True):
     x_n = columns(d, channel, 4.0, [column_group(layout, entries, n_base)
                                     for row, entries in OTA_COLUMNS if row == "n"], gap=1.5)
     right = max(x_p, x_n) + 1.0
-    channel.draw(0.0, right)
+    channel.draw(OTA_PORTS)
 
     # wells and ties
     ntap_y = p_base + 16.43 + 0.55 + 2 * LEVEL_PITCH + 1.0
@@ -385,7 +394,7 @@ def build_ota(layout, labels=True):
 SC_PORTS = ["VINP", "VINN", "VREFP", "VREFN", "VCM", "SUMP", "SUMN", "OUTP", "OUTN", "CMFB", "VBN",
             "P1", "P1B", "P1D", "P1DB", "P2", "P2B", "P2D", "P2DB", "DP", "DPB", "DN", "DNB", "RST",
             "VDD", "VSS"]
-SC_BUSES = ["VSS", "SUMN", "SUMP", "OUTP", "OUTN", "TOPP", "TOPN", "BOTP", "BOTN", "CMFB",
+SC_BUSES = ["SUMN", "VSS", "SUMP", "OUTP", "OUTN", "TOPP", "TOPN", "BOTP", "BOTN", "CMFB",
             "RTOPP", "RTOPN", "RBOTP", "RBOTN", "VBN", "VCM", "VINP", "VINN", "VREFP", "VREFN",
             "P1", "P1B", "P1D", "P1DB", "P2", "P2B", "P2D", "P2DB", "DP", "DPB", "DN", "DNB",
             "RST", "RSTB", "VDD"]
@@ -455,9 +464,11 @@ def lines(d, channel, tops, bottoms):
     for (net, x), y in tops.items():
         d.box(TOPMET2, x - 1.1, channel.y[net] - 1.1, x + 1.1, y + 1.1)
         d.top_stack(x, channel.y[net])
+        channel.touch(net, x)
     for (net, x), y in bottoms.items():
         d.box(METAL5, x - 0.25, channel.y[net] - 0.25, x + 0.25, y + 0.3)
         d.via4(x, channel.y[net])
+        channel.touch(net, x)
 
 
 def capacitor_array(d, layout, channel, x0, y0):
@@ -514,6 +525,7 @@ def capacitor_array(d, layout, channel, x0, y0):
         d.square(TOPVIA1, x0 - 3.5 + dx, y, 0.42)
     d.via4(x0 - 4.0, channel.y["VSS"])
     d.via4(x0 - 3.0, channel.y["VSS"])
+    channel.touch("VSS", x0 - 3.0)
 
     # CMFB capacitors
     small = Device(layout, "cmim", w=f"{SMALL_W}u", l=f"{SMALL_W}u")
@@ -558,7 +570,7 @@ def build_sc(layout, labels=True):
 
     right = capacitor_array(d, layout, channel, 8.0, 3.0)
     right = max(right, x_sw) + 1.0
-    channel.draw(0.0, right)
+    channel.draw(SC_PORTS)
 
     tap_strip(d, 1.0, x_sw, ntap_y, well=True)
     d.box(NWELL, 0.5, p_base - 0.6, x_sw + 0.5, ntap_y + 0.8)
@@ -580,8 +592,8 @@ INTEGRATOR_PORTS = ["VINP", "VINN", "VREFP", "VREFN", "VCM", "OUTP", "OUTN", "VB
                     "P1", "P1B", "P1D", "P1DB", "P2", "P2B", "P2D", "P2DB", "DP", "DPB", "DN", "DNB", "RST",
                     "VDD", "VSS"]
 # network net, OTA net
-JOINS = [("SUMP", "INP"), ("SUMN", "INN"), ("OUTP", "OUTP"), ("OUTN", "OUTN"),
-         ("CMFB", "CMFB"), ("VBN", "VBN"), ("VDD", "VDD"), ("VSS", "VSS")]
+JOINS = [("SUMP", "INP"), ("VSS", "VSS"), ("SUMN", "INN"), ("VDD", "VDD"),
+         ("VBN", "VBN"), ("OUTP", "OUTP"), ("CMFB", "CMFB"), ("OUTN", "OUTN")]
 
 
 def build_integrator(layout):

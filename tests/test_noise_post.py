@@ -24,6 +24,23 @@ def cmim_lines(prefix, halves, count, size="22.31u"):
             for half in halves for n in range(1, count + 1)]
 
 
+def network_lines(sampling=4, integrating=16, size="22.31u"):
+    """fc_sc1's capacitors on their own nets, as the schematic names them."""
+    plates = [("CSP", "TOPP BOTP", sampling), ("CSN", "TOPN BOTN", sampling),
+              ("CIP", "SUMN OUTP", integrating), ("CIN", "SUMP OUTN", integrating)]
+    return [f"X{name}{n} {nets} cap_cmim w={size} l={size}"
+            for name, nets, count in plates for n in range(1, count + 1)]
+
+
+def extracted_lines(sampling=4, integrating=16):
+    """The same units as an extraction gives them: renumbered, lower-case inner nets, dummies and wiring."""
+    plates = [("topp botp", sampling), ("BOTN TOPN", sampling), ("sumn OUTP", integrating), ("OUTN sump", integrating)]
+    lines = [f"{nets} cap_cmim l=22.31u w=22.31u" for nets, count in plates for _ in range(count)]
+    lines += ["VSS VSS cap_cmim l=22.31u w=22.31u"] * 32 + ["sump VSS cap_cmim l=8.11u w=8.11u"]
+    lines = [f"X{n} {line}" for n, line in enumerate(lines)]
+    return lines + ["Cw0 sump VSS 1e-13", "Cw1 sumn topp 2e-14"]
+
+
 def write_run(folder, density, beta=0.75, gbw=40e6, cells=True, deck_size="25.8u"):
     """A run folder: wrdata spectrum, deck log, and the network in cells.spice or in the deck."""
     frequencies = [10 ** (k / 20) for k in range(0, 141)]
@@ -32,7 +49,7 @@ def write_run(folder, density, beta=0.75, gbw=40e6, cells=True, deck_size="25.8u
             out.write(f" {f:.10e}  {density(f):.10e} \n")
     (folder / "run.log").write_text(f"beta                =  {beta:.6e}\ngbw_hz = {gbw:.6g}\n")
     if cells:
-        body = [".subckt fc_sc1 A B", *cmim_lines("CS", "PN", 4), *cmim_lines("CI", "PN", 16), ".ends fc_sc1"]
+        body = [".subckt fc_sc1 A B", *network_lines(), ".ends fc_sc1"]
         (folder / "cells.spice").write_text("\n".join([".subckt fc_ota1 A B", ".ends fc_ota1", *body]) + "\n")
     else:
         (folder / "cells.spice").write_text(".subckt fc_ota1 A B\n.ends fc_ota1\n")
@@ -86,6 +103,34 @@ def test_bandwidth_enters_white_term(tmp_path):
     write_run(tmp_path, lambda f: 10e-9, gbw=40e6)
     fast = noise_post.estimate(tmp_path, 27.0)["white_uv"]
     assert fast / slow == pytest.approx(math.sqrt(2), rel=1e-6)
+
+
+def test_capacitors_from_an_extraction(tmp_path):
+    write_run(tmp_path, lambda f: 10e-9)
+    schematic = noise_post.estimate(tmp_path, 27.0)
+    body = [".subckt fc_sc1 A B", *extracted_lines(), ".ends fc_sc1"]
+    (tmp_path / "cells.spice").write_text("\n".join(body) + "\n")
+    extracted = noise_post.estimate(tmp_path, 27.0)
+    assert extracted["cs1_ff"] == pytest.approx(4 * UNIT * 1e15, rel=1e-6)
+    assert extracted["cp_ff"] == pytest.approx(schematic["cp_ff"], rel=1e-9)
+
+
+def test_sampling_and_integrating_told_apart(tmp_path):
+    # Cs1 of 2 units and Ci1 of 8 against 4 and 16, in either order of the lines
+    for lines in (network_lines(2, 8), network_lines(2, 8)[::-1]):
+        write_run(tmp_path, lambda f: 10e-9)
+        (tmp_path / "cells.spice").write_text("\n".join([".subckt fc_sc1 A B", *lines, ".ends fc_sc1"]) + "\n")
+        result = noise_post.estimate(tmp_path, 27.0)
+        assert result["cs1_ff"] == pytest.approx(2 * UNIT * 1e15, rel=1e-6)
+        assert result["cp_ff"] == pytest.approx((8 * UNIT / 0.75 - 10 * UNIT) * 1e15, rel=1e-6)
+
+
+def test_unequal_halves_fail(tmp_path):
+    write_run(tmp_path, lambda f: 20e-9)
+    lines = network_lines()
+    lines.remove("XCSN4 TOPN BOTN cap_cmim w=22.31u l=22.31u")
+    (tmp_path / "cells.spice").write_text("\n".join([".subckt fc_sc1 A B", *lines, ".ends fc_sc1"]) + "\n")
+    assert run_script(tmp_path).returncode != 0
 
 
 def test_capacitors_from_the_deck(tmp_path):
@@ -144,4 +189,11 @@ def test_missing_temperature_fails(tmp_path):
 def test_missing_capacitors_fail(tmp_path):
     write_run(tmp_path, lambda f: 20e-9)
     (tmp_path / "cells.spice").write_text(".subckt fc_ota1 A B\n.ends fc_ota1\n")
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_network_without_integrating_capacitors_fails(tmp_path):
+    write_run(tmp_path, lambda f: 20e-9)
+    lines = [line for line in network_lines() if not line.startswith("XCI")]
+    (tmp_path / "cells.spice").write_text("\n".join([".subckt fc_sc1 A B", *lines, ".ends fc_sc1"]) + "\n")
     assert run_script(tmp_path).returncode != 0

@@ -101,21 +101,50 @@ def capacitor_sum(text, prefix):
     return total, count
 
 
+# the plates of Cs1 and Ci1 in fc_sc1, one pair for each half
+SAMPLING_PLATES = ({"topp", "botp"}, {"topn", "botn"})
+INTEGRATING_PLATES = ({"sumn", "outp"}, {"sump", "outn"})
+
+
+def capacitors_on(text, where, plates):
+    """Total cap_cmim capacitance of each half, found by the nets of its plates.
+
+    An extracted fc_sc1 renumbers its devices but keeps the schematic's net
+    names, so the nets and not the instance names tell Cs1 from Ci1.
+    """
+    totals = []
+    for pair in plates:
+        total, count = 0.0, 0
+        for name, first, second, tail in re.findall(r"(?im)^(x\w*)\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", text):
+            if {first.lower(), second.lower()} != pair:
+                continue
+            sizes = dict(re.findall(r"(?i)\b([wl])\s*=\s*([\d.]+(?:e-?\d+)?)u\b", tail))
+            sizes = {key.lower(): float(value) for key, value in sizes.items()}
+            if set(sizes) != {"w", "l"}:
+                raise PostError(f"{name}: cannot read w and l in microns from {tail.strip()!r}")
+            total += cmim_farads(sizes["w"], sizes["l"])
+            count += 1
+        if count == 0:
+            raise PostError(f"{where}: no cap_cmim between {' and '.join(sorted(pair)).upper()}")
+        totals.append(total)
+    if abs(totals[0] - totals[1]) > 1e-6 * max(totals):
+        raise PostError(f"{where}: the halves differ, {totals[0] * 1e15:.1f} fF against {totals[1] * 1e15:.1f} fF")
+    return totals[0]
+
+
 def network_capacitors(folder):
     """Cs1 and Ci1 of one half, from fc_sc1 in cells.spice, else from the deck."""
     cells = folder / "cells.spice"
-    sources = []
     if cells.exists():
-        text = cells.read_text()
-        body = re.search(r"(?ims)^\.subckt\s+fc_sc1\b.*?^\.ends\b", text)
+        body = re.search(r"(?ims)^\.subckt\s+fc_sc1\b.*?^\.ends\b", cells.read_text())
         if body:
-            sources.append((f"{cells} (fc_sc1)", body[0]))
+            where = f"{cells} (fc_sc1)"
+            return (capacitors_on(body[0], where, SAMPLING_PLATES),
+                    capacitors_on(body[0], where, INTEGRATING_PLATES), where)
     deck = folder / "run.sp"
-    if not sources and deck.exists():
-        sources.append((str(deck), deck.read_text()))
-    if not sources:
+    if not deck.exists():
         raise PostError(f"{folder}: neither fc_sc1 in cells.spice nor a deck to read Cs1 from")
-    where, text = sources[0]
+    where, text = str(deck), deck.read_text()
     sampling, sampling_count = capacitor_sum(text, "cs")
     integrating, integrating_count = capacitor_sum(text, "ci")
     for label, count in (("XCS", sampling_count), ("XCI", integrating_count)):
