@@ -42,4 +42,4 @@ for (layer, datatype), colour in LAYERS:
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(PNG, 800, 900, 0, 0, 0, db.DBox(), False)
+view.save_image_with_options(PNG, 900, 600, 0, 0, 0, db.DBox(), False)

@@ -90,13 +90,14 @@ The OTA gains are the two rows still missed, and they stand in
 ## 3. Use
 
 The project needs `signoff`, the project's sign-off command, with ngspice 45,
-Icarus Verilog 13, Yosys and OpenROAD-flow-scripts for ihp-sg13g2 as installed
-on the `chip` machines. Only a last line of `SIGNOFF PASS` from `signoff run`
+Icarus Verilog 13, KLayout 0.30 with IHP's PCells, Yosys and
+OpenROAD-flow-scripts for ihp-sg13g2 as installed on the `chip` machines. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off; `SIGNOFF OPEN` means every miss stands on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make run` | The main job: the whole modulator on transistors in mode H, DC +0.3 FS at the typical corner, with fc_cancel in the loop. It prints the triangle-weighted mean of the 256 codes, the plain mean beside it, and the power. |
+| `make layout` | Draws the first integrator into `build/layout` (fc_integrator1, fc_ota1 and fc_sc1). `make all` runs it too, because sign-off reads these GDS files. |
 | `make test` | The project's own tests: the measurement code against known records. CI runs it. |
 | `make signoff` | `signoff run` on each configuration in `signoff/`. |
 | `sh flow/run_flow.sh` | fc_cancel through the stock OpenROAD flow, printing slack and route violations. |
@@ -112,13 +113,14 @@ every configuration.
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit per block; `fc_integrator1`, `fc_integrator2` and `fc_modulator` are wiring levels |
+| `layout/` | The klayout.db script that draws the first integrator, and the script of its picture in `doc/` |
 | `rtl/` | The cancellation logic |
 | `benches/` | ngspice decks, one per figure group, and the d_cosim wrapper of the logic |
 | `tools/` | Measurement scripts that benches call after ngspice |
 | `tests/` | Tests of the measurement scripts (pytest) and of the logic (Icarus) |
 | `flow/` | The OpenROAD flow set-up of the logic |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Review table and failure notes |
+| `doc/` | Review table, failure notes and the first integrator's layout |
 
 ## 5. CPU time
 
