@@ -58,9 +58,9 @@ its dummy ring takes 0.054 mm2 of it.
 
 OTA1 is drawn from a table of devices in the script, one column per device,
 so a device can be added with one line and an offset. Each PCell has the
-schematic's w, l and ng. The input pair is split into four PCells of nine
-fingers, placed XMIP1, XMIN1, XMIN1, XMIP1, which LVS merges back into the
-schematic's two 18-finger devices. The degeneration resistors lie in the
+schematic's w, l and ng. Each side of the input pair is two halves of nine
+fingers in the schematic and in the layout, placed XMIP1A, XMIN1A, XMIN1B,
+XMIP1B. The degeneration resistors lie in the
 PMOS row's n-well, tied to VDD, so the extracted rppd body is VDD as in the
 schematic.
 

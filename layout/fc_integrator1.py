@@ -315,8 +315,8 @@ OTA_BUSES = ["VDD", "VBP", "VBPC", "SRCP", "SRCN", "FOLDP", "FOLDN", "OUTP", "OU
              "CMFB", "SINKP", "SINKN", "VBNC", "VSS", "INP", "TAIL", "INN", "VBN", "TAILS"]
 
 # Devices of fc_ota1, row by row from the left. Each column holds the
-# devices listed under it, x offsets in um. The input pair is split in
-# halves of nine fingers, placed A B B A about the middle of its column.
+# devices listed under it, x offsets in um. The input pair's halves are
+# placed A B B A.
 OTA_COLUMNS = [
     # row  devices: name, kind, w, l, ng, offset, d, g, s
     ("p", [("XMCP1", "pmos", 192, 1, 24,  0.0, "OUTP",  "VBPC", "FOLDP")]),
@@ -328,10 +328,10 @@ OTA_COLUMNS = [
     ("n", [("XMSP1", "nmos",  18, 4,  6,  0.0, "SINKP", "CMFB", "VSS")]),
     ("n", [("XMKP1", "nmos",  96, 2, 12,  0.0, "OUTP",  "VBNC", "SINKP")]),
     ("n", [("XMT1",  "nmos",  36, 4, 12,  0.0, "TAILS", "VBN",  "VSS")]),
-    ("n", [("XMIP1", "nmos",  90, 1,  9,  0.0, "FOLDN", "INP",  "TAIL"),
-           ("XMIN1", "nmos",  90, 1,  9, 15.5, "FOLDP", "INN",  "TAIL"),
-           ("XMIN1", "nmos",  90, 1,  9, 31.0, "FOLDP", "INN",  "TAIL"),
-           ("XMIP1", "nmos",  90, 1,  9, 46.5, "FOLDN", "INP",  "TAIL")]),
+    ("n", [("XMIP1A", "nmos", 90, 1,  9,  0.0, "FOLDN", "INP",  "TAIL"),
+           ("XMIN1A", "nmos", 90, 1,  9, 15.5, "FOLDP", "INN",  "TAIL"),
+           ("XMIN1B", "nmos", 90, 1,  9, 31.0, "FOLDP", "INN",  "TAIL"),
+           ("XMIP1B", "nmos", 90, 1,  9, 46.5, "FOLDN", "INP",  "TAIL")]),
     ("n", [("XMTC1", "nmos", 192, 2, 24,  0.0, "TAIL",  "VBNC", "TAILS")]),
     ("n", [("XMKN1", "nmos",  96, 2, 12,  0.0, "OUTN",  "VBNC", "SINKN")]),
     ("n", [("XMSN1", "nmos",  18, 4,  6,  0.0, "SINKN", "CMFB", "VSS")]),
