@@ -114,13 +114,13 @@ whole integrator, so the wiring between OTA1 and its network is extracted
 and not estimated. The neighbours in its bench (fc_bias, fc_clockgen,
 fc_dacdrive, fc_comparator and integrator 2) are simulated from their
 schematics. The table below gives the results of that run on the layout of
-commit 47e6ef8.
+commit e3c9a9e.
 
 ===========================================  =========  ===========
 Check                                        Limit      Result
 ===========================================  =========  ===========
 DRC, IHP's deck (antenna and density aside)  0          0
-LVS against the schematic                    match      102 devices
+LVS against the schematic                    match      104 devices
 Wiring capacitance, Magic                               2686 fF
 Settling error, tt                           0.1 %      0.0013 %
 Settling error, ss_hot                       0.1 %      0.0147 %

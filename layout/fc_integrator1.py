@@ -2,9 +2,7 @@
 # fc_integrator1.py    layout of the first integrator
 # ------------------------------------------------------------------------------
 
-# Run with: klayout -zz -r layout/fc_integrator1.py -rd outdir=build/layout
-# (KLAYOUT_PATH pointing at the kit's klayout folder, for the SG13_dev PCells).
-# Writes fc_ota1.gds, fc_sc1.gds and fc_integrator1.gds into outdir.
+# make layout runs this in KLayout with the kit's PCells on KLAYOUT_PATH.
 
 import os
 
@@ -72,8 +70,7 @@ class Drawer:
     def label(self, text, x, y):
         self.cell.shapes(self.layout.layer(*M4_LABEL)).insert(db.DText(text, snap(x), snap(y)))
 
-    # vias with their landing pads
-    # Pads are long enough on one side for the minimum metal areas.
+    # Via pads are long enough on one side for the minimum metal areas.
     def via1(self, x, y):
         self.square(VIA1, x, y, 0.19)
         self.box(METAL1, x - 0.145, y - 0.2, x + 0.145, y + 0.2)
@@ -119,7 +116,7 @@ class Device:
         key = (name, tuple(sorted(params.items())))
         self.cell = Device.cache.get(key)
         if self.cell is None:
-            self.cell = layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+            self.cell = layout.create_cell(name, "SG13_dev", dict(params))
             Device.cache[key] = self.cell
         self.name, self.layout = name, layout
         metal1 = self._boxes(METAL1)
@@ -236,7 +233,6 @@ class Column:
             d.box(METAL2, min(lo, rx) - 0.2, ylevel - 0.145, max(hi, rx) + 0.2, ylevel + 0.145)
             d.via2(rx, ylevel)
             self.taps[net].append(ylevel)
-        return min(gate_y.values(), default=y) - 0.5, max(level_y.values()) + 0.5
 
     def _gate(self, device, x0, y, ylevel, net, reach):
         d = self.drawer
@@ -272,15 +268,14 @@ class Column:
 
 def tap_strip(drawer, x1, x2, y, well):
     """Substrate tie (pSD) or n-well tie along a row, contacts every 0.5 um."""
-    d = drawer
-    d.box(ACTIV, x1, y - 0.3, x2, y + 0.3)
+    drawer.box(ACTIV, x1, y - 0.3, x2, y + 0.3)
     if not well:
-        d.box(PSD, x1 - 0.2, y - 0.5, x2 + 0.2, y + 0.5)
+        drawer.box(PSD, x1 - 0.2, y - 0.5, x2 + 0.2, y + 0.5)
     x = x1 + 0.25
     while x < x2 - 0.2:
-        d.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        drawer.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
         x += 0.5
-    d.box(METAL1, x1 + 0.05, y - 0.2, x2 - 0.05, y + 0.2)
+    drawer.box(METAL1, x1 + 0.05, y - 0.2, x2 - 0.05, y + 0.2)
 
 
 def tie(drawer, channel, net, x, y):
@@ -291,7 +286,6 @@ def tie(drawer, channel, net, x, y):
 
 def columns(drawer, channel, x, groups, gap=1.0):
     """Columns side by side: groups of (nets of the risers, rows as (y, [(device, x offset, nets)]))."""
-    placed = []
     for riser_nets, rows in groups:
         column = Column(drawer, channel, x, riser_nets)
         width = 0.4 + len(riser_nets) * RISER_PITCH
@@ -299,7 +293,6 @@ def columns(drawer, channel, x, groups, gap=1.0):
             column.row(y, devices)
             width = max(width, max(dx + device.width for device, dx, _ in devices))
         column.rise()
-        placed.append(column)
         x = snap(x + width + gap)
     return x
 
@@ -309,8 +302,9 @@ def columns(drawer, channel, x, groups, gap=1.0):
 # ==============================================================================
 
 OTA_PORTS = ["INP", "INN", "OUTP", "OUTN", "CMFB", "VBN", "VBP", "VBPC", "VBNC", "VDD", "VSS"]
-# The inputs lie between supplies, away from the outputs, because any
-# coupling from an output back to an input is multiplied by the gain.
+# The inputs lie between VSS and VBN, away from the outputs, because any
+# coupling from an output back to an input is multiplied by the gain. A net
+# missing here takes a bus at the bottom of the channel.
 OTA_BUSES = ["VDD", "VBP", "VBPC", "SRCP", "SRCN", "FOLDP", "FOLDN", "OUTP", "OUTN",
              "CMFB", "SINKP", "SINKN", "VBNC", "VSS", "INP", "TAIL", "INN", "VBN", "TAILS"]
 
@@ -360,7 +354,8 @@ def column_group(layout, entries, y):
 def build_ota(layout, labels=True):
     cell = layout.create_cell("fc_ota1")
     d = Drawer(layout, cell)
-    channel = Channel(d, OTA_BUSES, 0.0)
+    used = [net for _, entries in OTA_COLUMNS for entry in entries for net in entry[6:] if net]
+    channel = Channel(d, OTA_BUSES + [net for net in dict.fromkeys(used) if net not in OTA_BUSES], 0.0)
     p_base = 2.5
     n_base = channel.bottom - 14.0
 
