@@ -89,10 +89,21 @@ The OTA gains are the two rows still missed, and they stand in
 
 ## 3. Use
 
-The project needs `signoff`, the project's sign-off command, with ngspice 45,
-Icarus Verilog 13, KLayout 0.30 with IHP's PCells, Yosys and
-OpenROAD-flow-scripts for ihp-sg13g2 as installed on the `chip` machines. Only a last line of `SIGNOFF PASS` from `signoff run`
-is signed off; `SIGNOFF OPEN` means every miss stands on the pending list.
+The project needs the tools below. `signoff` is the project's sign-off
+command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+`SIGNOFF OPEN` means every miss stands on the pending list.
+
+| Tool | Version | Used for |
+|---|---|---|
+| signoff | 1.6c | sign-off of both configurations |
+| ngspice | 45, with the XSPICE d_cosim device and ivlng.so | every bench |
+| IHP SG13G2 PDK | 0.3.0, under `$PDK_ROOT` | devices, models, PCells, DRC and LVS decks |
+| Icarus Verilog | 13.0 | the logic's benches and its model in the transistor runs |
+| Yosys | 0.69 | synthesis of the logic |
+| OpenROAD and OpenROAD-flow-scripts | 26Q2, under `$FLOW_HOME` | place and route of the logic |
+| KLayout | 0.30.8, with its Python module | the layout script and DRC |
+| Magic and Netgen | 8.3.629 and 1.5.321 | extraction and LVS, through `signoff` |
+| Python | 3.11 with NumPy and pytest | measurement scripts and their tests |
 
 | Command | What it does |
 |---|---|
