@@ -153,8 +153,11 @@ finding with its repair, or the pending key where the repair is not done.
      - OTA1's DC gain is 48.3 dB at ss_hot at the edge of the swing, and
        the leakage it leaves costs several dB of SNDR in an ideal cascade.
      - high
-     - Not repaired yet.
-     - pending row ``gain_ota1``
+     - Each NMOS cascode of OTA1 is regulated by a one-transistor booster,
+       the input pair is cascoded, and the PMOS devices of both OTAs are
+       four times as wide with 25 mV of degeneration (firstcascade OTA gain,
+       section 1). The worst gain is 72.7 dB, at ss_hot.
+     - ``spec:gain_ota1`` at every corner (bench ``ota1_ac``)
    * - F5
      - With every whole-modulator run completing, the ``.ci/run`` of commit
        bdc5715 took 197 CPU minutes, more than a 2-core machine gives in
