@@ -115,6 +115,24 @@ transient.
      - 94.5
      - 94.7
      - 91.6
+   * - gain_ota2 (ota2_ac.dc_gain_db)
+     - >= 50 dB
+     - 66.4
+     - 66.0
+     - 61.4
+     - 68.0
+   * - pm_ota2 (ota2_ac.pm_deg)
+     - >= 55 deg
+     - 70.6
+     - 70.8
+     - 73.0
+     - 68.3
+   * - cm_pm_ota2 (ota2_ac.cm_pm_deg)
+     - >= 45 deg
+     - 86.0
+     - 87.4
+     - 88.1
+     - 85.6
    * - settle_h (int1_settle.settle_pct)
      - <= 0.1 %
      - 0.00064
@@ -424,3 +442,7 @@ in dB and the noise_h figure in uV for each pair.
      - \-
      - 71.0, 12.25
      - \-
+
+OTA2 needed no change of its own. With the shared PMOS unit of attempt 6 its
+gain was 63.8, 62.5, 55.6 and 65.5 dB at tt, ss_cold, ss_hot and ff_cold, and
+with the kept design (attempt 22) it is as in section 2.
