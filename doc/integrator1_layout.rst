@@ -66,7 +66,9 @@ schematic.
 
 fc_sc1 has one column for each transmission gate, its NMOS under its PMOS,
 and one for the reset inverter. The PMOS row has an n-well tie above it and
-the NMOS row a substrate tie below it.
+the NMOS row a substrate tie below it. The ties are plain Activ strips with
+contacts, so the kit's ntap1 and its nBuLay are not used, and no finger is
+narrower than 0.5 um.
 
 3. Capacitor array
 ==================
@@ -135,18 +137,19 @@ In signoff/firstcascade.toml fc_integrator1, fc_ota1 and fc_sc1 take their
 layouts. The figures below come from ``signoff sim
 signoff/firstcascade.toml BENCH --corner CORNER`` on the same layout, with
 the three cells extracted and the other blocks from their schematics. The
-log of each run names the extracted cells.
+cells file of each run names the extracted cells. noise_h runs at 70 C at
+every corner.
 
-=====================================  =========  ===========  ==========
-Figure                                 Limit      Corner       Extracted
-=====================================  =========  ===========  ==========
-int1_settle.settle_pct                 0.1 %      tt           0.0013 %
-ota1_ac.pm_deg                         55 deg     tt           73.8
-ota1_ac.pm_deg, mode L                 55 deg     tt           83.4
-ota1_ac.cm_pm_deg                      45 deg     tt           95.5
-ota1_ac.dc_gain_db                     70 dB      tt           63.1
-noise_h.noise_uv                       16 uV      ss_hot       13.7
-=====================================  =========  ===========  ==========
+==========================  ========  ========  ========  ========  ========
+Figure                      Limit     tt        ss_cold   ss_hot    ff_cold
+==========================  ========  ========  ========  ========  ========
+int1_settle.settle_pct, %   0.1       0.0013
+ota1_ac.pm_deg              55        73.8      74.3      75.9      71.6
+ota1_ac.pm_deg, mode L      55        83.4      83.6      84.1      82.7
+ota1_ac.cm_pm_deg           45        95.5      112.8     114.0     82.6
+ota1_ac.dc_gain_db          70        63.1      55.9      47.8      65.8
+noise_h.noise_uv            16        14.1      13.7      13.7      14.7
+==========================  ========  ========  ========  ========  ========
 
 The extracted summing nodes carry about 350 fF of wiring each, 100 fF of it
 between SUMP and SUMN, against the 15 fF estimated before. The noise
@@ -154,3 +157,9 @@ estimate then finds Cp = 2.08 pF and beta = 0.703 at ss_hot, against
 1.32 pF and 0.735 with the schematics in the same bench, which raises the
 noise from 12.8 uV to 13.7 uV. The DC gain stays short of its row, as on
 the schematic.
+
+Magic gives every finger its own device, so the extracted integrator holds
+286 MOS against 60 in the schematic. One int1_settle run at tt on it took
+4.3 to 5.0 CPU minutes (the shell's time around ``signoff sim``), about
+twice the schematic's, and the whole-modulator benches include the same
+extraction.
