@@ -59,10 +59,9 @@ XC2N outn vcm cap_cmim w=16.3u l=16.3u
 XCMP outp cmfb cap_cmim w=11.5u l=11.5u
 XCMN outn cmfb cap_cmim w=11.5u l=11.5u
 
-* Estimated loads. The summing nodes take wiring and a light share of switch
-* junctions, a low value that keeps beta and the crossover high, which is
-* the pessimistic side for phase margin. The outputs take the wiring and
-* plate parasitics of the integrator (137 fF) and a comparator input.
+* Loads of the network. The extracted integrator puts about 350 fF on each
+* summing node and each output. These lumps are lighter, which keeps beta
+* and the crossover high, the pessimistic side for phase margin.
 CJSP sump 0 40f
 CJSN sumn 0 40f
 CWOP outp 0 150f
