@@ -59,7 +59,7 @@ XC2N outn vcm cap_cmim w=16.3u l=16.3u
 XCMP outp cmfb cap_cmim w=11.5u l=11.5u
 XCMN outn cmfb cap_cmim w=11.5u l=11.5u
 
-* Loads of the network. The extracted integrator puts about 350 fF on each
+* Loads of the network. The extracted integrator puts 330 to 410 fF on each
 * summing node and each output. These lumps are lighter, which keeps beta
 * and the crossover high, the pessimistic side for phase margin.
 CJSP sump 0 40f
