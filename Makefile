@@ -8,11 +8,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/fc_cancel.vvp
 REPLAY  := build/cosim/fc_cancel_replay.vvp
 LAYOUT  := build/layout/fc_integrator1.gds
+DRAWN   := fc_integrator1 fc_ota1 fc_sc1
+MERGED  := $(foreach cell,$(DRAWN),build/merged/$(cell).spice)
 KITLAY  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all cosim layout run test signoff clean
+.PHONY: all cosim layout extract run test signoff clean
 
-all: cosim layout
+all: cosim layout extract
 
 # ==============================================================================
 # Cancellation logic for the transistor benches
@@ -39,6 +41,16 @@ $(LAYOUT): layout/fc_integrator1.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KITLAY) klayout -zz -r $< -rd outdir=$(dir $@)
 
+# Magic extracts every finger as a device of its own, which would multiply
+# the device count of the whole-modulator transient several times. The
+# simulated netlists have their parallel fingers merged into one device each.
+extract: $(MERGED)
+
+build/merged/%.spice: $(LAYOUT) $(wildcard ip/*.spice) tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/firstcascade.toml $*
+	mkdir -p $(dir $@)
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
+
 # ==============================================================================
 # Main job, tests and sign-off
 # ==============================================================================
@@ -49,7 +61,7 @@ run: cosim
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim layout
+signoff: cosim layout extract
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
