@@ -84,12 +84,12 @@ save clk rst y1 y2 code0 code1 code2 vdd vinp vinn vrefp vrefn vcm iref
 * XSPICE cuts trtol to 1 once an A device is present, which tripled the
 * timepoints at every clock edge. Put it back to the analog default.
 set xtrtol=7
-* The output step, and so the largest timestep, is capped at 31 ns, which
-* leaves mode H at tclk/16 and keeps mode L from stepping hundreds of
-* nanoseconds at a time between its clock edges.
+* The output step, and so the largest timestep, is tclk/16 in mode H and
+* tclk/64 (122 ns) in mode L, so that mode L never steps across a whole
+* OTA settling time between its clock edges.
 let step = tclk/16
-if step > 31n
-  let step = 31n
+if step > 125n
+  let step = tclk/64
 end
 tran $&step $&tstop
 let tend = time[length(time) - 1]
