@@ -4,6 +4,10 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+
+# Four runs at a time. The same 45-clock mode H deck took 353 CPU seconds
+# with eight runs on the eight cores and 204 with about five.
+JOBS    ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/fc_cancel.vvp
 REPLAY  := build/cosim/fc_cancel_replay.vvp
@@ -64,7 +68,7 @@ test:
 signoff: cosim layout extract
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		$(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
 
 clean:
