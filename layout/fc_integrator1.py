@@ -284,16 +284,20 @@ def tie(drawer, channel, net, x, y):
     channel.riser(net, x, y)
 
 
+def column_width(group):
+    riser_nets, rows = group
+    widths = [dx + device.width for _, devices in rows for device, dx, _ in devices]
+    return max([0.4 + len(riser_nets) * RISER_PITCH] + widths)
+
+
 def columns(drawer, channel, x, groups, gap=1.0):
     """Columns side by side: groups of (nets of the risers, rows as (y, [(device, x offset, nets)]))."""
     for riser_nets, rows in groups:
         column = Column(drawer, channel, x, riser_nets)
-        width = 0.4 + len(riser_nets) * RISER_PITCH
         for y, devices in rows:
             column.row(y, devices)
-            width = max(width, max(dx + device.width for device, dx, _ in devices))
         column.rise()
-        x = snap(x + width + gap)
+        x = snap(x + column_width((riser_nets, rows)) + gap)
     return x
 
 
@@ -305,30 +309,41 @@ OTA_PORTS = ["INP", "INN", "OUTP", "OUTN", "CMFB", "VBN", "VBP", "VBPC", "VBNC",
 # The inputs lie between VSS and VBN, away from the outputs, because any
 # coupling from an output back to an input is multiplied by the gain. A net
 # missing here takes a bus at the bottom of the channel.
-OTA_BUSES = ["VDD", "VBP", "VBPC", "SRCP", "SRCN", "FOLDP", "FOLDN", "OUTP", "OUTN",
-             "CMFB", "SINKP", "SINKN", "VBNC", "VSS", "INP", "TAIL", "INN", "VBN", "TAILS"]
+OTA_BUSES = ["VDD", "VBP", "VBPC", "SRCP", "SRCN", "FOLDP", "FOLDN", "OUTP", "OUTN", "GKP", "GKN",
+             "CMFB", "SINKP", "SINKN", "VBNC", "VIC", "DIN", "DIP", "VSS", "INP", "TAIL", "INN",
+             "VBN", "TAILS"]
 
 # Devices of fc_ota1, row by row from the left. Each column holds the
 # devices listed under it, x offsets in um. The input pair's halves are
-# placed A B B A.
+# placed A B B A. Each row is mirrored about the pair, so the OUTP branch
+# lies on the left in both rows.
 OTA_COLUMNS = [
     # row  devices: name, kind, w, l, ng, offset, d, g, s
-    ("p", [("XMCP1", "pmos", 192, 1, 24,  0.0, "OUTP",  "VBPC", "FOLDP")]),
-    ("p", [("XMFP1", "pmos", 288, 2, 24,  0.0, "FOLDP", "VBP",  "SRCP")]),
-    ("p", [("XRFP1", "rppd",   6, 16, 1,  0.0, "SRCP",  None,   "VDD")]),
-    ("p", [("XRFN1", "rppd",   6, 16, 1,  0.0, "SRCN",  None,   "VDD")]),
-    ("p", [("XMFN1", "pmos", 288, 2, 24,  0.0, "FOLDN", "VBP",  "SRCN")]),
-    ("p", [("XMCN1", "pmos", 192, 1, 24,  0.0, "OUTN",  "VBPC", "FOLDN")]),
-    ("n", [("XMSP1", "nmos",  18, 4,  6,  0.0, "SINKP", "CMFB", "VSS")]),
-    ("n", [("XMKP1", "nmos",  96, 2, 12,  0.0, "OUTP",  "VBNC", "SINKP")]),
-    ("n", [("XMT1",  "nmos",  36, 4, 12,  0.0, "TAILS", "VBN",  "VSS")]),
-    ("n", [("XMIP1A", "nmos", 90, 1,  9,  0.0, "FOLDN", "INP",  "TAIL"),
-           ("XMIN1A", "nmos", 90, 1,  9, 15.5, "FOLDP", "INN",  "TAIL"),
-           ("XMIN1B", "nmos", 90, 1,  9, 31.0, "FOLDP", "INN",  "TAIL"),
-           ("XMIP1B", "nmos", 90, 1,  9, 46.5, "FOLDN", "INP",  "TAIL")]),
-    ("n", [("XMTC1", "nmos", 192, 2, 24,  0.0, "TAIL",  "VBNC", "TAILS")]),
-    ("n", [("XMKN1", "nmos",  96, 2, 12,  0.0, "OUTN",  "VBNC", "SINKN")]),
-    ("n", [("XMSN1", "nmos",  18, 4,  6,  0.0, "SINKN", "CMFB", "VSS")]),
+    ("p", [("XMCP1",  "pmos",  768, 1,   96,  0.0, "OUTP",  "VBPC",  "FOLDP")]),
+    ("p", [("XMFP1",  "pmos", 1152, 2,   96,  0.0, "FOLDP", "VBP",   "SRCP")]),
+    ("p", [("XMLP1",  "pmos",   32, 2,    4,  0.0, "GKP",   "VBP",   "SRCP"),
+           ("XMDP1",  "pmos",   16, 2,    4, 12.0, "VIC",   "VBP",   "SRCP")]),
+    ("p", [("XRFP1",  "rppd",    6, 8,    1,  0.0, "SRCP",  None,    "VDD")]),
+    ("p", [("XRFN1",  "rppd",    6, 8,    1,  0.0, "SRCN",  None,    "VDD")]),
+    ("p", [("XMDN1",  "pmos",   16, 2,    4,  0.0, "VIC",   "VBP",   "SRCN"),
+           ("XMLN1",  "pmos",   32, 2,    4, 12.0, "GKN",   "VBP",   "SRCN")]),
+    ("p", [("XMFN1",  "pmos", 1152, 2,   96,  0.0, "FOLDN", "VBP",   "SRCN")]),
+    ("p", [("XMCN1",  "pmos",  768, 1,   96,  0.0, "OUTN",  "VBPC",  "FOLDN")]),
+    ("n", [("XMSP1",  "nmos",   18, 4,    6,  0.0, "SINKP", "CMFB",  "VSS")]),
+    ("n", [("XMBP1",  "nmos",    6, 4,    1,  0.0, "GKP",   "SINKP", "VSS")]),
+    ("n", [("XMKP1",  "nmos",   96, 2,   12,  0.0, "OUTP",  "GKP",   "SINKP")]),
+    ("n", [("XMICN1", "nmos",   96, 1,   12,  0.0, "FOLDP", "VIC",   "DIP")]),
+    ("n", [("XMT1",   "nmos",   36, 4,   12,  0.0, "TAILS", "VBN",   "VSS")]),
+    ("n", [("XMIP1A", "nmos",   90, 1,    9,  0.0, "DIN",   "INP",   "TAIL"),
+           ("XMIN1A", "nmos",   90, 1,    9, 15.5, "DIP",   "INN",   "TAIL"),
+           ("XMIN1B", "nmos",   90, 1,    9, 31.0, "DIP",   "INN",   "TAIL"),
+           ("XMIP1B", "nmos",   90, 1,    9, 46.5, "DIN",   "INP",   "TAIL")]),
+    ("n", [("XMD1",   "nmos",  0.5, 0.5,  1,  0.0, "VIC",   "VIC",   "TAIL")]),
+    ("n", [("XMTC1",  "nmos",  192, 2,   24,  0.0, "TAIL",  "VBNC",  "TAILS")]),
+    ("n", [("XMICP1", "nmos",   96, 1,   12,  0.0, "FOLDN", "VIC",   "DIN")]),
+    ("n", [("XMKN1",  "nmos",   96, 2,   12,  0.0, "OUTN",  "GKN",   "SINKN")]),
+    ("n", [("XMBN1",  "nmos",    6, 4,    1,  0.0, "GKN",   "SINKN", "VSS")]),
+    ("n", [("XMSN1",  "nmos",   18, 4,    6,  0.0, "SINKN", "CMFB",  "VSS")]),
 ]
 
 
@@ -351,6 +366,10 @@ def column_group(layout, entries, y):
     return nets, [(y, devices)]
 
 
+def straps(devices, terminals):
+    return {nets[terminal] for _, _, nets in devices for terminal in terminals if terminal in nets}
+
+
 def build_ota(layout, labels=True):
     cell = layout.create_cell("fc_ota1")
     d = Drawer(layout, cell)
@@ -358,20 +377,24 @@ def build_ota(layout, labels=True):
     channel = Channel(d, OTA_BUSES + [net for net in dict.fromkeys(used) if net not in OTA_BUSES], 0.0)
     p_base = 2.5
     n_base = channel.bottom - 14.0
+    p_groups = [column_group(layout, entries, p_base) for row, entries in OTA_COLUMNS if row == "p"]
+    n_groups = [column_group(layout, entries, n_base) for row, entries in OTA_COLUMNS if row == "n"]
 
-    # PMOS row over its n-well, NMOS row under the channel
-    x_p = columns(d, channel, 4.0, [column_group(layout, entries, p_base)
-                                    for row, entries in OTA_COLUMNS if row == "p"], gap=1.5)
-    x_n = columns(d, channel, 4.0, [column_group(layout, entries, n_base)
-                                    for row, entries in OTA_COLUMNS if row == "n"], gap=1.5)
+    # PMOS row over its n-well, NMOS row under the channel and centred below it
+    x_p = columns(d, channel, 4.0, p_groups, gap=1.5)
+    n_width = sum(column_width(group) + 1.5 for group in n_groups)
+    x_n = columns(d, channel, snap(max(4.0, (4.0 + x_p - n_width) / 2)), n_groups, gap=1.5)
     right = max(x_p, x_n) + 1.0
     channel.draw(OTA_PORTS)
 
-    # wells and ties
-    ntap_y = p_base + 16.43 + 0.55 + 2 * LEVEL_PITCH + 1.0
+    # wells and ties, clear of the deepest strap levels
+    p_top = max(device.height + 0.55 + LEVEL_PITCH * (len(straps(devices, ("d", "s", "b"))) - 1)
+                for _, rows in p_groups for _, devices in rows for device, _, _ in devices)
+    n_levels = max(len(straps(devices, ("g", "a"))) for _, rows in n_groups for _, devices in rows)
+    ntap_y = p_base + p_top + 1.2
     tap_strip(d, 1.0, right, ntap_y, well=True)
     d.box(NWELL, 0.5, p_base - 0.6, right + 0.5, ntap_y + 0.8)
-    ptap_y = n_base - 0.40 - 2 * LEVEL_PITCH - 1.0
+    ptap_y = n_base - 0.40 - n_levels * LEVEL_PITCH - 1.0
     tap_strip(d, 1.0, right, ptap_y, well=False)
     tie(d, channel, "VDD", 2.0, ntap_y)
     tie(d, channel, "VSS", 2.0, ptap_y)
