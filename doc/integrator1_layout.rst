@@ -38,16 +38,24 @@ TopMetal2      Lines from the top plates to the buses
 
 Each bus runs only as far as its last tap, and a port's bus starts at the
 left edge, where it is labelled. OTA1's inputs lie between the VSS and VBN
-buses, away from its outputs (firstcascade failures, section 3.3).
+buses, away from its outputs (firstcascade failures, section 3.3). The
+input pair's drains DIN and DIP and the cascode gate VIC lie above the VSS
+bus, and the booster outputs GKP and GKN next to the outputs.
+
+OTA1 is wider than the network, because its folding sources and PMOS
+cascodes have 96 fingers each and lie side by side in one PMOS row. The
+NMOS row is centred under the PMOS row. Both rows are mirrored about the
+input pair, so the OUTP branch lies on the left and the OUTN branch on the
+right in both.
 
 The table below gives the sizes, from the GDS bounding boxes.
 
 =================  ==========  ===========  ==========
 Cell               Width, um   Height, um   Area, mm2
 =================  ==========  ===========  ==========
-fc_integrator1     458.6       280.4        0.129
+fc_integrator1     807.4       280.6        0.227
 fc_sc1             449.5       217.8        0.098
-fc_ota1            298.3       58.6         0.018
+fc_ota1            798.3       58.8         0.047
 =================  ==========  ===========  ==========
 
 The layout is kept regular rather than compact. The capacitor array with
@@ -56,13 +64,44 @@ its dummy ring takes 0.054 mm2 of it.
 2. Devices
 ==========
 
-OTA1 is drawn from a table of devices in the script, one column per device,
-so a device can be added with one line and an offset. Each PCell has the
-schematic's w, l and ng. Each side of the input pair is two halves of nine
-fingers in the schematic and in the layout, placed XMIP1A, XMIN1A, XMIN1B,
-XMIP1B. The degeneration resistors lie in the
-PMOS row's n-well, tied to VDD, so the extracted rppd body is VDD as in the
-schematic.
+OTA1 is drawn from a table of devices in the script, one line per device
+and one column per device, except that each booster load shares a column
+with its VIC feed. Each PCell has the schematic's w, l and ng, so no device
+is split. Each side of the input pair is two halves of nine fingers in the
+schematic and in the layout, placed XMIP1A, XMIN1A, XMIN1B, XMIP1B. The
+degeneration resistors lie in the PMOS row's n-well, tied to VDD, so the
+extracted rppd body is VDD as in the schematic.
+
+The devices of OTA1 are listed below, each row from the left.
+
+===============  ====  =========  =========  =======  ======================
+Device           Row   w, um      l, um      Fingers  Nets (d, g, s)
+===============  ====  =========  =========  =======  ======================
+XMCP1            PMOS  768        1          96       OUTP, VBPC, FOLDP
+XMFP1            PMOS  1152       2          96       FOLDP, VBP, SRCP
+XMLP1, XMDP1     PMOS  32, 16     2          4        GKP, VIC; VBP; SRCP
+XRFP1, XRFN1     PMOS  6          8          rppd     VDD to SRCP, SRCN
+XMDN1, XMLN1     PMOS  16, 32     2          4        VIC, GKN; VBP; SRCN
+XMFN1            PMOS  1152       2          96       FOLDN, VBP, SRCN
+XMCN1            PMOS  768        1          96       OUTN, VBPC, FOLDN
+XMSP1            NMOS  18         4          6        SINKP, CMFB, VSS
+XMBP1            NMOS  6          4          1        GKP, SINKP, VSS
+XMKP1            NMOS  96         2          12       OUTP, GKP, SINKP
+XMICN1           NMOS  96         1          12       FOLDP, VIC, DIP
+XMT1             NMOS  36         4          12       TAILS, VBN, VSS
+XMIP1A, XMIP1B   NMOS  90         1          9        DIN, INP, TAIL
+XMIN1A, XMIN1B   NMOS  90         1          9        DIP, INN, TAIL
+XMD1             NMOS  0.5        0.5        1        VIC, VIC, TAIL
+XMTC1            NMOS  192        2          24       TAIL, VBNC, TAILS
+XMICP1           NMOS  96         1          12       FOLDN, VIC, DIN
+XMKN1            NMOS  96         2          12       OUTN, GKN, SINKN
+XMBN1            NMOS  6          4          1        GKN, SINKN, VSS
+XMSN1            NMOS  18         4          6        SINKN, CMFB, VSS
+===============  ====  =========  =========  =======  ======================
+
+The four halves of the input pair share one column, in the order given
+above, with one TAIL strap. The PMOS row's n-well tie and the NMOS row's substrate tie are
+placed clear of the deepest strap levels of their rows.
 
 fc_sc1 has one column for each transmission gate, its NMOS under its PMOS,
 and one for the reset inverter. The PMOS row has an n-well tie above it and
@@ -115,51 +154,51 @@ SIGNOFF PASS. Its settling row is simulated on Magic's extraction of the
 whole integrator, so the wiring between OTA1 and its network is extracted
 and not estimated. The neighbours in its bench (fc_bias, fc_clockgen,
 fc_dacdrive, fc_comparator and integrator 2) are simulated from their
-schematics. The table below gives the results of that run on the layout of
-commit e3c9a9e.
+schematics. The table below gives the results of ``signoff run -j 2
+signoff/integrator1.toml`` on the layout of commit c89e8bd, with the
+figures of the extracted layout.
 
 ===========================================  =========  ===========
 Check                                        Limit      Result
 ===========================================  =========  ===========
 DRC, IHP's deck (antenna and density aside)  0          0
-LVS against the schematic                    match      104 devices
-Wiring capacitance, Magic                               2686 fF
-Settling error, tt                           0.1 %      0.0013 %
-Settling error, ss_hot                       0.1 %      0.0147 %
-Settling error, ff_cold                      0.1 %      0.0016 %
+LVS against the schematic                    match      113 devices
+Wiring capacitance, Magic                               4132 fF
+Settling error, tt                           0.1 %      0.00020 %
+Settling error, ss_hot                       0.1 %      0.00104 %
+Settling error, ff_cold                      0.1 %      0.00037 %
 ===========================================  =========  ===========
 
 The same run plants a fault that moves one Ci1 unit of the VINN half into
 the VINP half (``tests/faults/ci1_unit_swapped.patch``), and LVS catches
-it.
+it as two Ci1 areas that differ from the schematic.
 
 In signoff/firstcascade.toml fc_integrator1, fc_ota1 and fc_sc1 take their
 layouts. The figures below come from ``signoff sim
-signoff/firstcascade.toml BENCH --corner CORNER`` on the same layout, with
-the three cells extracted and the other blocks from their schematics. The
-cells file of each run names the extracted cells. noise_h runs at 70 C at
-every corner.
+signoff/firstcascade.toml ota1_ac --corner tt,ss_cold,ss_hot,ff_cold -j 2``
+and ``signoff sim signoff/firstcascade.toml noise_h --corner ss_hot``, both
+with ``--out build/sim/x``, on the layout of commit c89e8bd. ota1_ac
+simulates the extracted fc_ota1, noise_h the extracted fc_ota1 and fc_sc1,
+and fc_bias comes from its schematic in both, as the cells file of each run
+shows. noise_h runs at 70 C.
 
 ==========================  ========  ========  ========  ========  ========
 Figure                      Limit     tt        ss_cold   ss_hot    ff_cold
 ==========================  ========  ========  ========  ========  ========
-int1_settle.settle_pct, %   0.1       0.0013
-ota1_ac.pm_deg              55        73.8      74.3      75.9      71.6
-ota1_ac.pm_deg, mode L      55        83.4      83.6      84.1      82.7
-ota1_ac.cm_pm_deg           45        95.5      112.8     114.0     82.6
-ota1_ac.dc_gain_db          70        63.1      55.9      47.8      65.8
-noise_h.noise_uv            16        14.1      13.7      13.7      14.7
+ota1_ac.pm_deg              55        63.2      63.7      65.8      60.7
+ota1_ac.pm_deg, mode L      55        75.5      75.9      76.5      74.4
+ota1_ac.cm_pm_deg           45        94.0      95.7      96.0      93.9
+ota1_ac.dc_gain_db          70        86.5      81.8      72.7      89.2
+noise_h.noise_uv            16                            13.8
 ==========================  ========  ========  ========  ========  ========
 
-The extracted summing nodes carry about 350 fF of wiring each, 100 fF of it
-between SUMP and SUMN, against the 15 fF estimated before. The noise
-estimate then finds Cp = 2.08 pF and beta = 0.703 at ss_hot, against
-1.32 pF and 0.735 with the schematics in the same bench, which raises the
-noise from 12.8 uV to 13.7 uV. The DC gain stays short of its row, as on
-the schematic.
+The DC gain is the worst of VCM and the two ends of the swing. At ss_hot
+the ends give 72.7 and 72.8 dB against 83.3 dB at VCM. The noise
+estimate at ss_hot finds Cp = 1.71 pF, of which 0.83 pF is OTA1's input,
+and beta = 0.718.
 
 Magic gives every finger its own device, so the extracted integrator holds
-286 MOS against 60 in the schematic. One int1_settle run at tt on it took
-4.3 to 5.0 CPU minutes (the shell's time around ``signoff sim``), about
-twice the schematic's, and the whole-modulator benches include the same
-extraction.
+617 MOS against 69 in the schematic, and the extracted fc_ota1 alone 535.
+The eight ota1_ac runs took 8.8 CPU minutes together, and the three
+int1_settle runs of the sign-off took about 23, most of it at ff_cold. The
+whole-modulator benches include the same extraction.
