@@ -99,9 +99,10 @@ XMBN1            NMOS  6          4          1        GKN, SINKN, VSS
 XMSN1            NMOS  18         4          6        SINKN, CMFB, VSS
 ===============  ====  =========  =========  =======  ======================
 
-The four halves of the input pair share one column, in the order given
-above, with one TAIL strap. The PMOS row's n-well tie and the NMOS row's substrate tie are
-placed clear of the deepest strap levels of their rows.
+The four halves of the input pair share one column, in the order XMIP1A,
+XMIN1A, XMIN1B, XMIP1B, with one TAIL strap. The PMOS row's n-well tie and
+the NMOS row's substrate tie are placed clear of the deepest strap levels
+of their rows.
 
 fc_sc1 has one column for each transmission gate, its NMOS under its PMOS,
 and one for the reset inverter. The PMOS row has an n-well tie above it and
