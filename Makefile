@@ -50,8 +50,8 @@ $(LAYOUT): layout/fc_integrator1.py
 # simulated netlists have their parallel fingers merged into one device each.
 extract: $(MERGED)
 
-build/merged/%.spice: $(LAYOUT) $(wildcard ip/*.spice) tools/merge_fingers.py
-	$(SIGNOFF) extract signoff/firstcascade.toml $*
+build/merged/%.spice: $(LAYOUT) $(wildcard ip/*.spice) layout/extract.toml tools/merge_fingers.py
+	$(SIGNOFF) extract layout/extract.toml $*
 	mkdir -p $(dir $@)
 	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
