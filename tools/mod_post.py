@@ -30,7 +30,7 @@ LOGIC_LAG = 1
 MIN_FIT_CLOCKS = 200
 
 
-def read_info(path):
+def read_info(path, required=INFO):
     values = {}
     try:
         with open(path) as handle:
@@ -45,7 +45,7 @@ def read_info(path):
         raise fm.MeasureError(f"cannot read {path}: {error}") from error
     except ValueError as error:
         raise fm.MeasureError(f"{path}: {error}") from error
-    for name in INFO:
+    for name in required:
         if name not in values:
             raise fm.MeasureError(f"{path} has no {name}")
     return values
