@@ -7,8 +7,11 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/fc_cancel.vvp
 REPLAY  := build/cosim/fc_cancel_replay.vvp
+CROSSED := clockgen comparator dacdrive ota1_ac ota2_ac int1_settle startup \
+           sw_ron noise_h sc2_ratio ota1_offset
+CORNERS := x_ss_cold,x_ff_hot,x_ss_bcs,x_ff_wcs
 
-.PHONY: all cosim run test signoff clean
+.PHONY: all cosim run test signoff crossings clean
 
 all: cosim
 
@@ -41,6 +44,14 @@ signoff: cosim
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# ==============================================================================
+# Long runs outside CI
+# ==============================================================================
+
+crossings: cosim
+	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSED) --corner $(CORNERS) \
+		--samples 0 -j 2 --out build/crossings
 
 clean:
 	rm -rf build spec

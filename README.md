@@ -99,6 +99,7 @@ is signed off; `SIGNOFF OPEN` means every miss stands on the pending list.
 | `make run` | The main job: the whole modulator on transistors in mode H, DC +0.3 FS at the typical corner, with fc_cancel in the loop. It prints the triangle-weighted mean of the 256 codes, the plain mean beside it, and the power. |
 | `make test` | The project's own tests: the measurement code against known records. CI runs it. |
 | `make signoff` | `signoff run` on each configuration in `signoff/`. |
+| `make crossings` | Each block's shortest bench at the crossings of the supply and temperature ranges and of the passives against the transistors, outside CI (`doc/crossings.rst`). |
 | `sh flow/run_flow.sh` | fc_cancel through the stock OpenROAD flow, printing slack and route violations. |
 
 `make run` takes about 30 CPU minutes (section 5).
