@@ -15,8 +15,11 @@ LAYOUT  := build/layout/fc_integrator1.gds
 DRAWN   := fc_integrator1 fc_ota1 fc_sc1
 MERGED  := $(foreach cell,$(DRAWN),build/merged/$(cell).spice)
 KITLAY  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CROSSED := clockgen comparator dacdrive ota1_ac ota2_ac int1_settle startup \
+           sw_ron noise_h sc2_ratio ota1_offset
+CORNERS := x_ss_cold,x_ff_hot,x_ss_bcs,x_ff_wcs
 
-.PHONY: all cosim layout extract run test signoff clean
+.PHONY: all cosim layout extract run test signoff crossings clean
 
 all: cosim layout extract
 
@@ -70,6 +73,14 @@ signoff: cosim layout extract
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
+
+# ==============================================================================
+# Long runs outside CI
+# ==============================================================================
+
+crossings: cosim
+	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSED) --corner $(CORNERS) \
+		--samples 0 -j 2 --out build/crossings
 
 clean:
 	rm -rf build spec

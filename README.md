@@ -111,6 +111,7 @@ command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 | `make layout` | Draws the first integrator into `build/layout` (fc_integrator1, fc_ota1 and fc_sc1). `make all` runs it too, because sign-off reads these GDS files. |
 | `make test` | The project's own tests: the measurement code against known records. CI runs it. |
 | `make signoff` | `signoff run` on each configuration in `signoff/`. |
+| `make crossings` | Each block's shortest bench at the crossings of the supply and temperature ranges and of the passives against the transistors, outside CI (`doc/crossings.rst`). |
 | `sh flow/run_flow.sh` | fc_cancel through the stock OpenROAD flow, printing slack and route violations. |
 
 `make run` takes about 30 CPU minutes (section 5).
