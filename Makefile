@@ -11,7 +11,7 @@ CROSSED := clockgen comparator dacdrive ota1_ac ota2_ac int1_settle startup \
            sw_ron noise_h sc2_ratio ota1_offset
 CORNERS := x_ss_cold,x_ff_hot,x_ss_bcs,x_ff_wcs
 
-.PHONY: all cosim run test signoff crossings clean
+.PHONY: all cosim run test signoff crossings mode_change clean
 
 all: cosim
 
@@ -52,6 +52,10 @@ signoff: cosim
 crossings: cosim
 	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSED) --corner $(CORNERS) \
 		--samples 0 -j 2 --out build/crossings
+
+mode_change: cosim
+	$(SIGNOFF) sim signoff/mode_change/mode_change.toml mode_change --corner tt \
+		--out build/mode_change
 
 clean:
 	rm -rf build spec
