@@ -87,7 +87,7 @@ because its part is not built yet.
      - RST is held for 64 clocks after power-up and after every mode change,
        and every whole-modulator bench runs 64 reset clocks first.
      - ``spec:startup``; ``mod_h`` and ``mod_l`` sequences; a mode-change
-       run (pending, key ``mode_change``)
+       run at tt (``make mode_change``, outside CI)
    * - R8
      - With stage 2 dead (Y2 feedback reversed or open) the triangle mean
        still lands within 0.6 % of the input, so ``convert_h`` passes while
