@@ -98,7 +98,7 @@ After each change the common mode of both OTAs is within the 30 mV of the
 startup row by the end of the 64 reset clocks, and the modulator converts
 again. Every leg gives the same 64 codes (plain mean 18/64 = 0.28125 FS),
 because each starts from the same reset state on the same DC input. The
-error of -0.20 % comes from the short window, and is well inside the 2.5 %
-of the DC rows, which use 256 codes. The return to mode H reproduces the
-common mode of the first leg within 0.01 mV, so no state of mode L is
+error of -0.20 % is larger than the 0.046 % of mod_h, as a 64-code window
+gives, and well inside the 2.5 % of the DC rows. The return to mode H reproduces the
+common mode of the first leg within 0.02 mV, so no state of mode L is
 carried over.
