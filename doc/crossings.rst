@@ -195,10 +195,12 @@ at a corner says so in its cell.
 ===========
 
 Every block works at every crossing, and every row is met except OTA1's DC
-gain. That row is missed at each crossing as it is at the sign-off corners,
-and is lowest where the transistors are hot (49.7 dB at x_ss_bcs and 50.0 dB
-at x_ff_hot). It stands on the pending list as ``gain_ota1``. OTA2's gain
-holds at every crossing, with 1.4 dB to spare at x_ss_bcs.
+gain. That row was missed at each crossing as it was then at the sign-off
+corners, and was lowest where the transistors are hot (49.7 dB at x_ss_bcs
+and 50.0 dB at x_ff_hot). These runs predate the gain-boosted OTAs and the
+drawn first integrator, and were not repeated with them, so the table does
+not yet show the gain of the present OTA1 at the crossings. OTA2's gain held
+at every crossing, with 1.4 dB to spare at x_ss_bcs.
 
 Two figures are clearly worse at a crossing than at any sign-off corner,
 and both stay within their limits. The settling error of integrator 1
