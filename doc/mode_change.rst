@@ -47,7 +47,8 @@ The bench checks that each leg ran in its mode at its clock period.
 ==========
 
 The figures below come from one ngspice run on the schematic at tt
-(1.2 V, 27 C), with the circuits and benches of commit fa02e16:
+(1.2 V, 27 C), with the circuits and benches of commit fa02e16, before the
+OTAs were gain-boosted and before the first integrator was drawn:
 
 .. code-block:: sh
 
