@@ -284,6 +284,20 @@ def tie(drawer, channel, net, x, y):
     channel.riser(net, x, y)
 
 
+def well_and_ties(drawer, channel, right, p_base, ntap_y, ptap_y, vss_x):
+    """N-well over the PMOS rows, a tap strip above and below, and both strips tied to the channel."""
+    tap_strip(drawer, 1.0, right, ntap_y, well=True)
+    drawer.box(NWELL, 0.5, p_base - 0.6, right + 0.5, ntap_y + 0.8)
+    tap_strip(drawer, 1.0, right, ptap_y, well=False)
+    tie(drawer, channel, "VDD", 2.0, ntap_y)
+    tie(drawer, channel, "VSS", vss_x, ptap_y)
+
+
+def label_ports(drawer, channel, ports):
+    for net in ports:
+        drawer.label(net, 0.5, channel.y[net])
+
+
 def column_width(group):
     riser_nets, rows = group
     widths = [dx + device.width for _, devices in rows for device, dx, _ in devices]
@@ -392,16 +406,10 @@ def build_ota(layout, labels=True):
                 for _, rows in p_groups for _, devices in rows for device, _, _ in devices)
     n_levels = max(len(straps(devices, ("g", "a"))) for _, rows in n_groups for _, devices in rows)
     ntap_y = p_base + p_top + 1.2
-    tap_strip(d, 1.0, right, ntap_y, well=True)
-    d.box(NWELL, 0.5, p_base - 0.6, right + 0.5, ntap_y + 0.8)
     ptap_y = n_base - 0.40 - n_levels * LEVEL_PITCH - 1.0
-    tap_strip(d, 1.0, right, ptap_y, well=False)
-    tie(d, channel, "VDD", 2.0, ntap_y)
-    tie(d, channel, "VSS", 2.0, ptap_y)
-
+    well_and_ties(d, channel, right, p_base, ntap_y, ptap_y, 2.0)
     if labels:
-        for net in OTA_PORTS:
-            d.label(net, 0.5, channel.y[net])
+        label_ports(d, channel, OTA_PORTS)
     return cell, channel, right
 
 
@@ -590,15 +598,9 @@ def build_sc(layout, labels=True):
     right = max(right, x_sw) + 1.0
     channel.draw(SC_PORTS)
 
-    tap_strip(d, 1.0, x_sw, ntap_y, well=True)
-    d.box(NWELL, 0.5, p_base - 0.6, x_sw + 0.5, ntap_y + 0.8)
-    tap_strip(d, 1.0, x_sw, ptap_y, well=False)
-    tie(d, channel, "VDD", 2.0, ntap_y)
-    tie(d, channel, "VSS", 3.0, ptap_y)
-
+    well_and_ties(d, channel, x_sw, p_base, ntap_y, ptap_y, 3.0)
     if labels:
-        for net in SC_PORTS:
-            d.label(net, 0.5, channel.y[net])
+        label_ports(d, channel, SC_PORTS)
     return cell, channel, right
 
 

@@ -8,6 +8,7 @@ never turns a missing or garbled record into a figure.
 """
 
 import math
+import sys
 
 import numpy as np
 
@@ -170,3 +171,14 @@ def format_figure(name, value):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     return f"{name} = {value:.6g}"
+
+
+def print_figures(tool, measure):
+    """Print the figures that measure() returns, one a line; 1 on a MeasureError."""
+    try:
+        lines = [format_figure(name, value) for name, value in measure().items()]
+    except MeasureError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

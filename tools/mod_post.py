@@ -158,14 +158,8 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--replay", default=REPLAY, help="compiled fc_cancel_replay")
     args = parser.parse_args(argv)
-    try:
-        figures = measure(args.folder, replay=lambda levels: replay_vvp(levels, args.replay))
-        lines = [fm.format_figure(name, value) for name, value in figures.items()]
-    except fm.MeasureError as error:
-        print(f"mod_post ({args.mode}): {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return fm.print_figures(f"mod_post ({args.mode})",
+                            lambda: measure(args.folder, replay=lambda levels: replay_vvp(levels, args.replay)))
 
 
 if __name__ == "__main__":

@@ -87,16 +87,21 @@ def cmim_farads(width_um, length_um):
     return CMIM_AREA_F_PER_UM2 * width_um * length_um + CMIM_PERIMETER_F_PER_UM * 2 * (width_um + length_um)
 
 
+def instance_farads(name, tail):
+    """Capacitance of one cap_cmim instance from the w and l in microns on its line."""
+    sizes = dict(re.findall(r"(?i)\b([wl])\s*=\s*([\d.]+(?:e-?\d+)?)u\b", tail))
+    sizes = {key.lower(): float(value) for key, value in sizes.items()}
+    if set(sizes) != {"w", "l"}:
+        raise PostError(f"{name}: cannot read w and l in microns from {tail.strip()!r}")
+    return cmim_farads(sizes["w"], sizes["l"])
+
+
 def capacitor_sum(text, prefix):
     """Total cap_cmim capacitance of the instances whose names start with prefix."""
     total, count = 0.0, 0
     pattern = rf"(?im)^(x{prefix}\w*)\s+\S+\s+\S+\s+cap_cmim\b(.*)$"
     for name, tail in re.findall(pattern, text):
-        sizes = dict(re.findall(r"(?i)\b([wl])\s*=\s*([\d.]+(?:e-?\d+)?)u\b", tail))
-        sizes = {key.lower(): float(value) for key, value in sizes.items()}
-        if set(sizes) != {"w", "l"}:
-            raise PostError(f"{name}: cannot read w and l in microns from {tail.strip()!r}")
-        total += cmim_farads(sizes["w"], sizes["l"])
+        total += instance_farads(name, tail)
         count += 1
     return total, count
 
@@ -118,11 +123,7 @@ def capacitors_on(text, where, plates):
         for name, first, second, tail in re.findall(r"(?im)^(x\w*)\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", text):
             if {first.lower(), second.lower()} != pair:
                 continue
-            sizes = dict(re.findall(r"(?i)\b([wl])\s*=\s*([\d.]+(?:e-?\d+)?)u\b", tail))
-            sizes = {key.lower(): float(value) for key, value in sizes.items()}
-            if set(sizes) != {"w", "l"}:
-                raise PostError(f"{name}: cannot read w and l in microns from {tail.strip()!r}")
-            total += cmim_farads(sizes["w"], sizes["l"])
+            total += instance_farads(name, tail)
             count += 1
         if count == 0:
             raise PostError(f"{where}: no cap_cmim between {' and '.join(sorted(pair)).upper()}")

@@ -82,14 +82,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
-    try:
-        figures = measure(args.folder)
-        lines = [fm.format_figure(name, value) for name, value in figures.items()]
-    except fm.MeasureError as error:
-        print(f"sc2_post: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return fm.print_figures("sc2_post", lambda: measure(args.folder))
 
 
 if __name__ == "__main__":
