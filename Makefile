@@ -68,11 +68,13 @@ run: cosim
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, so that one failing does not hide the verdict of
+# the next; the target fails at the end if any of them failed.
 signoff: cosim layout extract
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
-	done
+		$(SIGNOFF) run -j $(JOBS) $$config || status=1; \
+	done; exit $$status
 
 # ==============================================================================
 # Long runs outside CI
