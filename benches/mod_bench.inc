@@ -6,9 +6,15 @@
 .include $ROOT/ip/fc_integrator2.spice
 .include $ROOT/ip/fc_modulator.spice
 
-* The run keeps the configuration's gear integration at reltol=1e-4. At
-* reltol=5e-4 Newton ran away to NaN within 1 to 24 clocks after reset, a few
-* nanoseconds after a rising CLK edge, and now and then during the supply ramp.
+* Gear integration at reltol=1e-3, with a grid of breakpoints through the
+* phase switching after each CLK edge (step_grid.inc). Without the grid the
+* run stopped with Newton at NaN about 10 ns after a rising CLK edge: at
+* reltol=1e-3 and 5e-4 within 5 to 70 clocks after reset, and at 1e-4 at
+* clock 274 of 322 at ss_hot. At 1e-3 Newton's tolerance is about 0.6 mV at
+* mid-rail; the DC figures of mode H at ss_hot moved by 0.02 % of full scale
+* against a run at 1e-4 (firstcascade failures, section 2.11).
+
+.options reltol=1e-3
 
 .param tclk     = {1/fclk}
 .param tramp    = 5u
@@ -56,6 +62,8 @@ Rinn    inn_src vinn 1k
 Vclk    clk_src clk_mid pulse(0 {vdd/2} {tstart} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 Vclk2   clk_mid 0 pulse(0 {vdd/2} {tstart + 0.5n} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 Rclk    clk_src clk 50
+.include $ROOT/benches/step_grid.inc
+Xgrid   0 bench_step_grid t0={tstart} half={tclk/2}
 Vmode   mode_src 0 pwl(0 0 {tramp} {mode_level})
 Rmode   mode_src mode_h 1k
 Vrst    rst_src 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease + 0.5n} {vdd/2} {trelease + 1n} 0)
@@ -137,6 +145,9 @@ let dec2 = v(y2)
 let bit0 = v(code0)
 let bit1 = v(code1)
 let bit2 = v(code2)
+* Sixteen digits, so that two timepoints a few femtoseconds apart at a
+* breakpoint of the step grid keep distinct times in the record.
+set numdgt=16
 set wr_singlescale
 set wr_vecnames
 wrdata mod_samples.txt clock reset v1 v2 dec1 dec2 bit0 bit1 bit2

@@ -9,8 +9,10 @@ firstcascade whole modulator through a mode change, DC +0.3 FS
 
 * Each leg holds RST for 64 clocks and then converts 64 codes. RST rises
 * and MODE_H moves at the end of a leg, while CLK is low, and the next
-* leg's clock starts 1 us later. The run keeps gear integration at
-* reltol=1e-4, as the whole-modulator benches do.
+* leg's clock starts 1 us later. The run takes reltol=1e-3 and a grid of
+* breakpoints after each CLK edge, as the whole-modulator benches do.
+
+.options reltol=1e-3
 
 .param xin     = 0.3
 .param tclk_h  = {1/2.048meg}
@@ -74,6 +76,11 @@ Vclkb2  clk_b2   clk_c1 pulse(0 {vdd/2} {tb + 0.5n} 0.5n 0.5n {tclk_l/2 - 0.5n} 
 Vclkc1  clk_c1   clk_c2 pulse(0 {vdd/2} {tc} 0.5n 0.5n {tclk_h/2 - 0.5n} {tclk_h} {npulse})
 Vclkc2  clk_c2   0      pulse(0 {vdd/2} {tc + 0.5n} 0.5n 0.5n {tclk_h/2 - 0.5n} {tclk_h} {npulse})
 Rclk    clk_src  clk 50
+
+.include $ROOT/benches/step_grid.inc
+Xgrida  0 bench_step_grid t0={ta} half={tclk_h/2} count={2*npulse}
+Xgridb  0 bench_step_grid t0={tb} half={tclk_l/2} count={2*npulse}
+Xgridc  0 bench_step_grid t0={tc} half={tclk_h/2} count={2*npulse}
 
 Vmode   mode_src 0 pwl(0 0 {tramp} {vdd} {tb0} {vdd} {tb0 + 1n} 0 {tc0} 0 {tc0 + 1n} {vdd})
 Rmode   mode_src mode_h 1k

@@ -54,6 +54,8 @@ Rinn   inn_src vinn 1k
 Vclk   clk_src clk_mid pulse(0 {vdd/2} {tstart} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 Vclk2  clk_mid 0 pulse(0 {vdd/2} {tstart + 0.5n} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 Rclk   clk_src clk 50
+.include $ROOT/benches/step_grid.inc
+Xgrid  0 bench_step_grid t0={tstart} half={tclk/2}
 
 * decisions held apart, as in the startup bench
 Vy1    y1_src 0 {vdd}
@@ -93,6 +95,11 @@ Cw_v1n v1n 0 20f
 * floating plates in the non-overlap gap, as in int1_settle
 .options rshunt=1e12
 
+* reltol=1e-3 and the breakpoint grid, as in the whole-modulator benches.
+* The offset of sample 1 at tt moved by 0.9 uV against reltol=1e-4 with a
+* 2 ns step, at 33 % less CPU time.
+.options reltol=1e-3
+
 * The CMFB lines float at DC, so a plain operating point leaves them at 0 V
 * and the outputs at the rail, and the refresh then takes about 12 clocks.
 * The run starts instead from the outputs at VCM and the CMFB lines at VBN,
@@ -116,7 +123,7 @@ alterparam vbn_start = $&vbn_op
 reset
 
 save v1p v1n vcm
-tran 1n $&tstop 0 2n
+tran 1n $&tstop 0 10n
 if length(time) < 100
   echo "ota1_offset: transient did not run"
   quit 1

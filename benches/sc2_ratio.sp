@@ -88,6 +88,8 @@ Rv1n   v1n_src v1n 1k
 Vclk   clk_src clk_mid pulse(0 {vdd/2} {tstart} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 Vclk2  clk_mid 0 pulse(0 {vdd/2} {tstart + 0.5n} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 Rclk   clk_src clk 50
+.include $ROOT/benches/step_grid.inc
+Xgrid  0 bench_step_grid t0={tstart} half={tclk/2}
 
 * decisions through a comparator's output resistance, (Y1, Y2) by clock:
 * (+,-) (-,-) (-,+) (+,+) (+,+) (-,-) (-,+) (+,-)
@@ -133,6 +135,11 @@ Cw_v2n v2n 0 8f
 * floating plates in the non-overlap gap, as in int1_settle
 .options rshunt=1e12
 
+* reltol=1e-3 and the breakpoint grid, as in the whole-modulator benches.
+* The fitted interstage error of sample 1 at tt moved by 0.0013 % against
+* reltol=1e-4 with a 2 ns step, at 37 % less CPU time.
+.options reltol=1e-3
+
 * The CMFB line floats at DC, so the run starts from the outputs at VCM and
 * the CMFB line at VBN, as in ota1_offset. VBN is read from a first 2 ns run
 * that starts from a guess, because a plain operating point failed in a
@@ -152,7 +159,7 @@ alterparam vbn_start = $&vbn_op
 reset
 
 save clk rst v1p v1n v2p v2n y1 y2 vdd vrefp vrefn
-tran 1n $&tstop 0 2n
+tran 1n $&tstop 0 10n
 let tend = time[length(time) - 1]
 if tend < 0.999*tstop
   echo "sc2_ratio: transient stopped at $&tend s"
@@ -171,6 +178,9 @@ let v1 = v(v1p) - v(v1n)
 let v2 = v(v2p) - v(v2n)
 let dec1 = v(y1)
 let dec2 = v(y2)
+* Sixteen digits, so that two timepoints a few femtoseconds apart at a
+* breakpoint of the step grid keep distinct times in the record.
+set numdgt=16
 set wr_singlescale
 set wr_vecnames
 wrdata sc2_samples.txt clock reset v1 v2 dec1 dec2

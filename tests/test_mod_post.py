@@ -284,3 +284,15 @@ def test_cancel_algebra():
     y1 = np.array([1, -1, 1, 1])
     y2 = np.array([-1, 1, 1, -1])
     assert list(fm.cancel(y1, y2)) == [1 - 1 - 1, -1 - 1 + 1, 1 + 1 + 1]
+
+
+def test_print_figures_prints_each_figure(capsys):
+    assert fm.print_figures("probe", lambda: {"a": 0.5, "b": -2.0}) == 0
+    assert capsys.readouterr().out.splitlines() == ["a = 0.5", "b = -2"]
+
+
+def test_print_figures_rejects_a_value_that_is_not_finite(capsys):
+    assert fm.print_figures("probe", lambda: {"a": 1.0, "b": float("nan")}) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "probe: b is not finite" in captured.err
