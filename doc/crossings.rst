@@ -50,27 +50,25 @@ lists them.
 2. Results
 ==========
 
-Every figure below comes from ngspice on the schematic (hand-written SPICE
-with junction areas and estimated wire loads, no layout), with the circuits
-and benches of commit 8be4e2b. They were made by two runs on one core each:
+Every figure below comes from ngspice with the circuits and benches of
+commit 8d6c535: the drawn first integrator (fc_integrator1, with fc_ota1
+and fc_sc1) from its extraction with parallel fingers merged, as in
+sign-off, and every other block from its SPICE netlist with junction areas
+and estimated wire loads. They were made by one run:
 
 .. code-block:: sh
 
-   signoff sim signoff/crossings/crossings.toml clockgen comparator dacdrive \
-       ota1_ac ota2_ac noise_h int1_settle startup \
-       --corner x_ss_cold,x_ff_hot,x_ss_bcs,x_ff_wcs -j 1 --out build/crossings_run1
-   signoff sim signoff/crossings/crossings.toml sw_ron sc2_ratio ota1_offset \
-       --corner x_ss_cold,x_ff_hot,x_ss_bcs,x_ff_wcs --samples 0 -j 1 --out build/crossings_run3
+   make crossings
 
-``make crossings`` runs the same benches at the same corners in one command.
-The first run took 37.5 CPU minutes, most of it in startup and int1_settle,
-and the second 3.8 CPU minutes. The noise row is taken at 70 C at every
-corner, because the row fixes its temperature. The mismatch benches run their
-nominal sample here, and their rows, which hold a statistic over samples at
-tt, give no verdict at these corners.
+which runs two benches at a time. Its CPU time was not measured; the
+machine, 8 cores, was shared with a ``.ci/run`` and the mode-change run.
+The noise row is taken at 70 C at every corner, because the row fixes its
+temperature. The mismatch benches run their nominal sample here, and their
+rows, which hold a statistic over samples at tt, give no verdict at these
+corners.
 
 The table below gives each row's worst figure at each crossing. A row missed
-at a corner says so in its cell.
+at a corner would say so in its cell; none is.
 
 .. list-table::
    :header-rows: 1
@@ -114,64 +112,64 @@ at a corner says so in its cell.
      - 0.23
    * - pm_ota1 (``ota1_ac.pm_deg``)
      - >= 55 deg
-     - 73.1
-     - 74.9
-     - 73.5
-     - 74.4
+     - 63.0
+     - 65.9
+     - 63.6
+     - 65.1
    * - pm_ota1_l (``ota1_ac.pm_deg``, mode L)
      - >= 55 deg
-     - 83.7
-     - 84.2
-     - 83.7
-     - 84.2
+     - 76.7
+     - 78.4
+     - 76.3
+     - 77.9
    * - cm_pm_ota1 (``ota1_ac.cm_pm_deg``)
      - >= 45 deg
-     - 92.9
-     - 90.7
-     - 94.3
-     - 90.3
+     - 95.8
+     - 92.5
+     - 97.1
+     - 92.0
    * - gain_ota1 (``ota1_ac.dc_gain_db``)
      - >= 70 dB
-     - 57.0, missed
-     - 50.0, missed
-     - 49.7, missed
-     - 65.8, missed
+     - 81.7
+     - 74.0
+     - 73.3
+     - 89.6
    * - pm_ota2 (``ota2_ac.pm_deg``)
      - >= 55 deg
-     - 75.9
-     - 77.7
-     - 76.8
-     - 76.6
+     - 69.8
+     - 72.2
+     - 71.1
+     - 70.5
    * - cm_pm_ota2 (``ota2_ac.cm_pm_deg``)
      - >= 45 deg
-     - 86.9
-     - 85.0
-     - 87.9
-     - 84.9
+     - 87.5
+     - 85.8
+     - 88.4
+     - 85.6
    * - gain_ota2 (``ota2_ac.dc_gain_db``)
      - >= 50 dB
-     - 60.0
-     - 51.8
-     - 51.4
-     - 65.9
+     - 66.0
+     - 61.2
+     - 61.8
+     - 67.9
    * - noise_h (``noise_h.noise_uv``, 70 C)
      - <= 16 uV
-     - 13.20
-     - 12.92
-     - 13.78
-     - 11.76
+     - 13.81
+     - 13.67
+     - 14.31
+     - 13.09
    * - settle_h (``int1_settle.settle_pct``)
      - <= 0.1 %
-     - 0.00012
-     - 0.032
-     - 0.0057
-     - 0.0019
+     - 0.00088
+     - 0.0017
+     - 0.0018
+     - 0.00019
    * - startup (``startup.cm_error_mv``)
      - <= 30 mV
-     - 9.8
-     - 8.5
-     - 9.9
-     - 10.8
+     - 20.5
+     - 10.5
+     - 16.5
+     - 15.6
    * - switch_ron (``sw_ron.ron_max_ohm``)
      - <= 1000 ohm
      - 906
@@ -180,35 +178,32 @@ at a corner says so in its cell.
      - 144
    * - ota1_offset (``ota1_offset.offset_mv``, nominal)
      - statistic at tt
-     - -0.010
-     - -0.004
-     - 0.017
-     - 0.000
+     - 0.003
+     - -0.009
+     - 0.019
+     - -0.009
    * - interstage_mismatch (``sc2_ratio.eps_pct``, nominal)
      - statistic at tt
-     - -0.009
-     - -0.013
-     - -0.010
-     - -0.010
+     - -0.0073
+     - -0.0009
+     - -0.0048
+     - -0.0069
 
 3. Findings
 ===========
 
-Every block works at every crossing, and every row is met except OTA1's DC
-gain. That row was missed at each crossing as it was then at the sign-off
-corners, and was lowest where the transistors are hot (49.7 dB at x_ss_bcs
-and 50.0 dB at x_ff_hot). These runs predate the gain-boosted OTAs and the
-drawn first integrator, and were not repeated with them, so the table does
-not yet show the gain of the present OTA1 at the crossings. OTA2's gain held
-at every crossing, with 1.4 dB to spare at x_ss_bcs.
+Every block works at every crossing, and every row is met. OTA1's DC gain,
+missed at every crossing before its cascodes were gain-boosted, is lowest
+where the transistors are slow and hot, 73.3 dB at x_ss_bcs, 3.3 dB above
+its limit and 0.6 dB above its worst sign-off corner (ss_hot, on the same
+extraction). OTA2's gain is lowest at x_ff_hot, 61.2 dB against a limit of
+50 dB.
 
-Two figures are clearly worse at a crossing than at any sign-off corner,
-and both stay within their limits. The settling error of integrator 1
-reaches 0.032 % at x_ff_hot (fast transistors at 70 C and 1.08 V), ten
-times the worst sign-off figure and a third of the limit. The noise estimate
-reaches 13.78 uV at x_ss_bcs against 12.7 uV at the sign-off corners, with
-both its flicker and its white part higher. The other rows read within
-rounding of their sign-off corners or better. The switch resistance depends
-on the transistors and the supply alone, so x_ss_cold reads the same
-906 ohm as ss_cold, and the clock gap at x_ff_wcs (2.17 ns) equals that at
-ff_cold, because no passive enters the delay chains.
+The noise estimate reaches 14.31 uV at x_ss_bcs, its highest anywhere and
+1.7 uV inside its limit. OTA1's phase margin is lowest at x_ss_cold,
+63.0 deg. The start-up common mode reaches 20.5 mV at x_ss_cold, as at
+ss_cold. The settling error stays below 0.002 %, where the runs before the
+gain boost reached 0.032 % at x_ff_hot. The switch resistance depends on the
+transistors and the supply alone, so x_ss_cold reads the same 906 ohm as
+ss_cold, and the clock gap at x_ff_wcs (2.17 ns) equals that at ff_cold,
+because no passive enters the delay chains.

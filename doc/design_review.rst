@@ -128,9 +128,14 @@ finding with its repair, or the pending key where the repair is not done.
      - Every bench that drives CLK builds each edge from two half-swing
        ramps in series. Every internal net of fc_clockgen, fc_comparator
        and fc_dacdrive carries 2 fF of estimated wire, and every series
-       stack has its late input next to the output. The whole-modulator
-       benches keep reltol=1e-4, because at 5e-4 they still stopped after
-       a rising CLK edge (``doc/failures.rst``, 2.3).
+       stack has its late input next to the output. The runs still
+       stopped about 10 ns after a rising CLK edge, at reltol=5e-4 within
+       24 clocks and at 1e-4 once at clock 274 of 322 at ss_hot
+       (firstcascade failures, 2.3 and 2.11). Every bench that runs the
+       clock generator for many clocks now puts breakpoints 0.5 ns apart
+       from 1 ns to 16.5 ns after every CLK edge, so that no trial step
+       through the phase switching is longer than 0.5 ns, and runs at
+       reltol=1e-3. All five whole-modulator runs then complete.
      - ``spec:convert_h`` at four corners and ``spec:convert_l`` (benches
        ``mod_h``, ``mod_l``); ``spec:clock_gap``, ``spec:comp_decide``,
        ``spec:dac_delay`` at four corners

@@ -46,17 +46,20 @@ The bench checks that each leg ran in its mode at its clock period.
 2. Results
 ==========
 
-The figures below come from one ngspice run on the schematic at tt
-(1.2 V, 27 C), with the circuits and benches of commit fa02e16, before the
-OTAs were gain-boosted and before the first integrator was drawn:
+The figures below come from one ngspice run at tt (1.2 V, 27 C), with the
+circuits and benches of commit 8d6c535: the gain-boosted OTAs, the drawn
+first integrator from its extraction with parallel fingers merged, every
+other block from its SPICE netlist, and the breakpoint grid after each CLK
+edge at reltol=1e-3 (firstcascade failures, 2.11):
 
 .. code-block:: sh
 
    make mode_change
 
-The run completed all 387 clocks. It took 29.9 CPU minutes by ngspice's own
-count (1795 s) on an 8-core machine shared with other runs. The input was
-+0.29934 FS as measured at the pins. The table below gives the figures of
+The run completed all 387 clocks. ngspice's own count gives 1147 s of
+analysis, which is wall time, on an 8-core machine shared with a
+``.ci/run`` and the crossings; its CPU time was not read. The input was
++0.29933 FS as measured at the pins. The table below gives the figures of
 each leg.
 
 .. list-table::
@@ -73,33 +76,33 @@ each leg.
    * - 0
      - 1.2 V
      - 0.488 us
-     - -8.5 mV
-     - -9.1 mV
-     - 0.29735 FS
-     - -0.20 % FS
+     - -16.4 mV
+     - -10.7 mV
+     - 0.29546 FS
+     - -0.39 % FS
    * - 1
      - 0 V
      - 7.813 us
-     - -12.2 mV
+     - -13.3 mV
      - -16.1 mV
-     - 0.29735 FS
-     - -0.20 % FS
+     - 0.29546 FS
+     - -0.39 % FS
    * - 2
      - 1.2 V
      - 0.488 us
-     - -8.5 mV
-     - -9.1 mV
-     - 0.29735 FS
-     - -0.20 % FS
+     - -16.4 mV
+     - -10.8 mV
+     - 0.29546 FS
+     - -0.39 % FS
 
 3. Findings
 ===========
 
 After each change the common mode of both OTAs is within the 30 mV of the
 startup row by the end of the 64 reset clocks, and the modulator converts
-again. Every leg gives the same 64 codes (plain mean 18/64 = 0.28125 FS),
+again. Every leg gives the same 64 codes (plain mean 16/64 = 0.25 FS),
 because each starts from the same reset state on the same DC input. The
-error of -0.20 % is larger than the 0.046 % of mod_h, as a 64-code window
-gives, and well inside the 2.5 % of the DC rows. The return to mode H reproduces the
-common mode of the first leg within 0.02 mV, so no state of mode L is
+error of -0.39 % is larger than that of mod_h, as a 64-code window gives,
+and well inside the 2.5 % of the DC rows. The return to mode H reproduces
+the common mode of the first leg within 0.04 mV, so no state of mode L is
 carried over.
