@@ -58,7 +58,7 @@ def test_table_sums_runs_and_puts_the_largest_first():
         lines = cpu_watch.table(order).splitlines()
         assert lines[2] == "| mod_h | 2 | 3.0 |"
         assert lines[3] == "| startup | 1 | 0.5 |"
-        assert lines[4] == "| all ngspice runs | 3 | 3.5 |"
+        assert lines[4] == "| all ngspice runs of this sign-off | 3 | 3.5 |"
 
 
 def test_read_names_bench_and_run(tmp_path):
@@ -93,9 +93,20 @@ def test_runs_outside_the_project_are_apart(tmp_path):
     path = tmp_path / "cpu.csv"
     runs = {
         ("1", 1): {"pid": "1", "start": 1, "cwd": "/p/build/signoff/a/spec/startup/tt", "cpu_s": 60.0},
-        ("2", 1): {"pid": "2", "start": 1, "cwd": "/tmp/copy/build/signoff/a/spec/startup/tt", "cpu_s": 30.0},
+        ("2", 1): {"pid": "2", "start": 1, "cwd": "/var/tmp/signoff-x1/p/build/signoff/a/spec/startup/tt",
+                   "cpu_s": 30.0},
         ("3", 1): {"pid": "3", "start": 1, "cwd": "/p2/build/signoff/a/spec/startup/tt", "cpu_s": 6.0},
+        ("4", 1): {"pid": "4", "start": 1, "cwd": "/w/p/build/crossings/spec/startup/tt", "cpu_s": 12.0},
     }
     cpu_watch.write(runs, str(path))
     assert sorted(cpu_watch.read(str(path), root="/p")) == [
-        ("startup", "tt", 60.0), ("startup (fault copy)", "tt", 6.0), ("startup (fault copy)", "tt", 30.0)]
+        ("startup", "tt", 60.0), ("startup (fault copy)", "tt", 30.0),
+        ("startup (other run on the machine)", "tt", 6.0), ("startup (other run on the machine)", "tt", 12.0)]
+
+
+def test_other_runs_stay_out_of_the_total(tmp_path):
+    lines = cpu_watch.table([("mod_h", "tt", 120.0), ("sw_ron (fault copy)", "ss_cold", 60.0),
+                             ("startup (other run on the machine)", "tt", 600.0)]).splitlines()
+    assert "| all ngspice runs of this sign-off | 2 | 3.0 |" in lines
+    assert lines[-1] == "| startup (other run on the machine), not counted | 1 | 10.0 |"
+    assert lines.index("| mod_h | 1 | 2.0 |") < lines.index("| sw_ron (fault copy) | 1 | 1.0 |")

@@ -4,9 +4,10 @@
 # ------------------------------------------------------------------------------
 """watch OUT.csv: samples every ngspice process from /proc until stopped by
 SIGTERM or SIGINT, and keeps the last user and system time of each, with its
-run folder. table OUT.csv: prints the CPU minutes of each bench, with runs
-outside the project's own folder (the copies that planted faults run in)
-apart."""
+run folder. table OUT.csv: prints the CPU minutes of each bench. Runs in
+the copies of the project that signoff makes for planted faults are listed
+apart, and runs of anything else on the machine are listed after the total
+and not counted in it."""
 
 import argparse
 import csv
@@ -21,6 +22,8 @@ FIELDS = ["pid", "start", "cwd", "cpu_s"]
 
 # signoff runs each bench at each corner and sample in .../spec/BENCH/RUN
 RUN_FOLDER = re.compile(r"/spec/([^/]+)/([^/]+)/?$")
+FAULT_COPY = " (fault copy)"
+OTHER = " (other run on the machine)"
 
 
 def parse_stat(text):
@@ -92,7 +95,10 @@ def read(path, root=None):
             raise ValueError("%s: %s is no signoff run folder" % (path, row["cwd"]))
         bench = match.group(1)
         if root and not row["cwd"].startswith(os.path.join(os.path.abspath(root), "")):
-            bench += " (fault copy)"
+            # signoff copies the project to a signoff-* folder for each planted fault
+            name = re.escape(os.path.basename(os.path.abspath(root)))
+            copy = re.search(r"/signoff-[^/]+/%s/" % name, row["cwd"])
+            bench += FAULT_COPY if copy else OTHER
         runs.append((bench, match.group(2), float(row["cpu_s"])))
     return runs
 
@@ -104,10 +110,15 @@ def table(runs):
         entry[0] += 1
         entry[1] += cpu_s
     lines = ["| Bench | ngspice runs | CPU minutes |", "|---|---|---|"]
-    for bench, (count, cpu_s) in sorted(benches.items(), key=lambda item: -item[1][1]):
-        lines.append("| %s | %d | %.1f |" % (bench, count, cpu_s / 60))
-    total = sum(cpu_s for _, _, cpu_s in runs)
-    lines.append("| all ngspice runs | %d | %.1f |" % (len(runs), total / 60))
+    ordered = sorted(benches.items(), key=lambda item: -item[1][1])
+    for bench, (count, cpu_s) in ordered:
+        if not bench.endswith(OTHER):
+            lines.append("| %s | %d | %.1f |" % (bench, count, cpu_s / 60))
+    own = [cpu_s for bench, _, cpu_s in runs if not bench.endswith(OTHER)]
+    lines.append("| all ngspice runs of this sign-off | %d | %.1f |" % (len(own), sum(own) / 60))
+    for bench, (count, cpu_s) in ordered:
+        if bench.endswith(OTHER):
+            lines.append("| %s, not counted | %d | %.1f |" % (bench, count, cpu_s / 60))
     return "\n".join(lines)
 
 
