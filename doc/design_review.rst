@@ -153,7 +153,10 @@ finding with its repair, or the pending key where the repair is not done.
        24 delay stages of fc_clockgen switching one after another.
      - medium
      - The delays are two inverters with 2.2 um channels per chain. The
-       README gives each bench's CPU time from one CI run.
+       breakpoint grid of F1 lets the whole-modulator benches run at
+       reltol=1e-3, so a mode H run takes about 15 CPU minutes for 322
+       clocks, against 29 at reltol=1e-4. The README gives each bench's CPU
+       time from one CI run.
      - ``spec:clock_gap`` at four corners; README section 5
    * - F4
      - OTA1's DC gain is 48.3 dB at ss_hot at the edge of the swing, and
@@ -169,8 +172,12 @@ finding with its repair, or the pending key where the repair is not done.
        bdc5715 took 197 CPU minutes, more than a 2-core machine gives in
        120 minutes.
      - medium
-     - Not repaired yet. README section 5 gives the CPU minutes of each
-       bench.
+     - The whole-modulator, startup, ota1_offset and sc2_ratio benches run
+       at reltol=1e-3 with the breakpoint grid of F1, and startup steps at
+       up to 10 ns in place of 2 ns. The ``.ci/run`` of commit 8d6c535, on
+       a clean clone with an empty HOME, took 126.3 CPU minutes and 35.0
+       minutes on an 8-core machine, with both configurations at SIGNOFF
+       OPEN and PASS. README section 5 gives the CPU minutes of each bench.
      - README section 5
    * - F6
      - The DC figures take their codes from an Icarus replay of fc_cancel

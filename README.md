@@ -35,57 +35,81 @@ sg13_lv MOS, cap_cmim and rppd; the logic is SystemVerilog.
 
 ## 2. Results
 
-The table below gives the main figures. Every figure comes from the
-`signoff run signoff/firstcascade.toml` inside one `.ci/run` on a clean clone
-of commit bdc5715, on the schematic (hand-written SPICE with junction areas
-and estimated wire loads, no layout). The logic figures come from Icarus and
-from the stock OpenROAD flow in the same run. The model, the drawn first
-integrator and the datasheet are not built yet, so every row that needs them
-stands in `signoff/pending`.
+The table below gives the main figures. Every figure comes from the `signoff
+run` of both configurations inside one `.ci/run` on a clean clone of commit
+8d6c535, with an empty HOME, on an 8-core machine. The first integrator is
+drawn (`doc/integrator1_layout.rst`): every bench that holds OTA1 or the
+first integrator's switched-capacitor network simulates them from Magic's
+extraction of the layout with parallel fingers merged (`make extract`).
+Those figures are marked "extracted" below. Every other block is simulated
+from its hand-written SPICE netlist with junction areas and estimated wire
+loads. The logic figures come from Icarus and from the stock OpenROAD flow
+in the same run. The model and the datasheet are not built yet, so every row
+that needs them stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| DC conversion error, mode H (`mod_h.error_pct`) | <= 2.5 % | 0.046 | 0.048 | 0.048 | 0.020 |
-| Triangle-weighted mean, mode H, input +0.3001 FS | | 0.29966 | 0.29966 | 0.29966 | 0.29990 |
-| Power, mode H (`mod_h.power_uw`) | <= 500 uW | 226.5 | 202.0 | 202.5 | 251.0 |
-| Interstage gain, fitted (`mod_h.interstage_gain`, own row) | 0.97 to 1.03 | 1.00007 | 1.00008 | 1.00003 | 1.00004 |
-| E1 weight, fitted (`mod_h.e1_match`, own row) | 0.95 to 1.05 | 0.9930 | 0.9972 | 0.9964 | 0.9899 |
-| Clocks on which Y2 follows V2 (`mod_h.y2_follow_pct`, own row) | >= 95 % | 100 | 99.6 | 100 | 100 |
+| DC conversion error, mode H (`mod_h.error_pct`, extracted) | <= 2.5 % | 0.092 | 0.068 | 0.057 | 0.092 |
+| Triangle-weighted mean, mode H, input +0.3001 FS | | 0.29918 | 0.29942 | 0.29954 | 0.29918 |
+| Power, mode H (`mod_h.power_uw`, extracted) | <= 500 uW | 231.5 | 206.3 | 207.2 | 256.4 |
+| Interstage gain, fitted (`mod_h.interstage_gain`, own row) | 0.97 to 1.03 | 1.00002 | 1.00006 | 1.00004 | 1.00002 |
+| E1 weight, fitted (`mod_h.e1_match`, own row) | 0.95 to 1.05 | 0.9947 | 0.9981 | 0.9977 | 0.9921 |
+| Clocks on which Y2 follows V2 (`mod_h.y2_follow_pct`, own row) | >= 95 % | 99.6 | 100 | 100 | 100 |
 | Codes off the algebra (`mod_h.code_mismatches`, own row) | 0 | 0 | 0 | 0 | 0 |
-| VREFP current during reset (`mod_h.reset_ref_ua`, own row) | <= 20 uA | 2.61 | 2.90 | 2.89 | 2.34 |
-| OTA1 phase margin (`ota1_ac.pm_deg`) | >= 55 deg | 73.8 | 74.4 | 76.0 | 71.5 |
-| OTA1 phase margin, mode L (`ota1_ac.pm_deg`, own row) | >= 55 deg | 83.9 | 84.1 | 84.6 | 83.2 |
-| OTA1 common-mode margin (`ota1_ac.cm_pm_deg`) | >= 45 deg | 91.0 | 92.6 | 93.5 | 90.6 |
-| OTA2 phase margin (`ota2_ac.pm_deg`) | >= 55 deg | 76.6 | 76.7 | 78.3 | 74.8 |
-| OTA2 common-mode margin (`ota2_ac.cm_pm_deg`) | >= 45 deg | 85.3 | 86.9 | 87.7 | 84.8 |
-| OTA1 DC gain, worst over the swing (`ota1_ac.dc_gain_db`, own row) | >= 70 dB | 63.1 | 56.1 | 48.3 | 65.8 |
-| OTA2 DC gain, worst over the swing (`ota2_ac.dc_gain_db`, own row) | >= 50 dB | 63.5 | 59.6 | 49.5 | 65.9 |
-| Input-referred noise at 70 C (`noise_h.noise_uv`, estimate from .noise) | <= 16 uV | 12.6 | 12.7 | 12.7 | 12.7 |
-| Integrator 1 settling error (`int1_settle.settle_pct`) | <= 0.1 % | 0.0011 | 0.00007 | 0.0032 | 0.0016 |
-| Start-up common-mode error (`startup.cm_error_mv`) | <= 30 mV | 9.1 | 9.7 | 9.8 | 12.1 |
+| VREFP current during reset (`mod_h.reset_ref_ua`, own row) | <= 20 uA | 2.72 | 2.99 | 2.96 | 2.43 |
+| OTA1 DC gain, worst over the swing (`ota1_ac.dc_gain_db`, own row, extracted) | >= 70 dB | 86.5 | 81.8 | 72.7 | 89.2 |
+| OTA1 phase margin (`ota1_ac.pm_deg`, extracted) | >= 55 deg | 64.2 | 64.7 | 66.8 | 61.6 |
+| OTA1 phase margin, mode L (`ota1_ac.pm_deg`, own row, extracted) | >= 55 deg | 77.1 | 77.5 | 78.1 | 76.1 |
+| OTA1 common-mode margin (`ota1_ac.cm_pm_deg`, extracted) | >= 45 deg | 93.3 | 95.2 | 95.6 | 93.0 |
+| OTA2 DC gain, worst over the swing (`ota2_ac.dc_gain_db`, own row) | >= 50 dB | 66.4 | 66.0 | 61.4 | 68.0 |
+| OTA2 phase margin (`ota2_ac.pm_deg`) | >= 55 deg | 70.6 | 70.8 | 73.0 | 68.3 |
+| OTA2 common-mode margin (`ota2_ac.cm_pm_deg`) | >= 45 deg | 86.0 | 87.4 | 88.1 | 85.6 |
+| Input-referred noise at 70 C (`noise_h.noise_uv`, estimate from .noise, extracted) | <= 16 uV | 13.57 | 13.36 | 13.36 | 14.05 |
+| Integrator 1 settling error (`int1_settle.settle_pct`, extracted) | <= 0.1 % | 0.00012 | 0.00095 | 0.0011 | 0.00028 |
+| Start-up common-mode error (`startup.cm_error_mv`, extracted) | <= 30 mV | 17.2 | 20.2 | 16.2 | 15.9 |
 | Least phase gap (`clockgen.gap_min_ns`, own row) | >= 1.5 ns | 2.90 | 3.62 | 4.30 | 2.17 |
 | P2 width (`clockgen.p2_width_ns`, own row) | >= 230 ns | 237.4 | 235.8 | 234.3 | 239.0 |
 | Comparator decision for 1 mV (`comparator.t_decide_ns`, own row) | <= 5 ns | 0.88 | 1.37 | 1.37 | 0.62 |
 | Reference select after P2D (`dacdrive.delay_ns`, own row) | <= 2 ns | 0.32 | 0.48 | 0.49 | 0.23 |
+| Largest mid-rail switch resistance (`sw_ron.ron_max_ohm`, own row) | <= 1000 ohm | 277 | 906 | 764 | 144 |
 
-Mode L runs on transistors at tt alone. Its DC conversion error is 0.010 %
-of full scale (`mod_l.error_pct`, limit 2.5 %, weighted mean -0.29990 FS for
-an input of -0.30001 FS), its power 15.6 uW (`mod_l.power_uw`, limit 70 uW),
-its fitted interstage gain 1.00006 and its E1 weight 0.9927. The
-comparator offset over 30 mismatch samples at tt is 14.4 mV at 3 sigma
-(limit 30 mV). The power is read at the supply pin, which sits 1 % below the
-corner's supply behind the bench's 50 ohm source, plus the power that the
-bench's references and bias current deliver.
+The noise row fixes its temperature at 70 C, so ss_cold and ss_hot, which
+differ only in temperature, read the same. Mode L runs on transistors at tt
+alone. Its DC conversion error is 0.062 % of full scale (`mod_l.error_pct`,
+limit 2.5 %, weighted mean -0.30063 FS for an input of -0.30001 FS), its
+power 16.0 uW (`mod_l.power_uw`, limit 70 uW), its fitted interstage gain
+1.00002 and its E1 weight 0.9944. The power is read at the supply pin, which
+sits 1 % below the corner's supply behind the bench's 50 ohm source, plus
+the power that the bench's references and bias current deliver.
+
+The mismatch rows run fixed-seed samples at tt:
+
+| Row | Limit | Samples | Mean +- 3 sigma, worst side |
+|---|---|---|---|
+| OTA1 input offset, untrimmed (`ota1_offset.offset_mv`, own row, extracted) | +-3 mV | 30 | -1.55 to +1.66 mV |
+| Stage-2 Y1 weight over its Y2 weight less one (`sc2_ratio.eps_pct`, own row) | +-0.5 % | 20 | -0.39 to +0.41 % |
+| Comparator offset (`comparator_offset.offset_mv`, own row) | <= 30 mV | 30 | 14.4 mV |
+
+`signoff/integrator1.toml` signs off the drawn first integrator alone: zero
+DRC errors, an LVS match, and its extracted settling error of 0.00012,
+0.0011 and 0.00028 % at tt, ss_hot and ff_cold (limit 0.1 %), with the
+verdict SIGNOFF PASS. Its planted layout fault (`ci1_unit_swapped`, a Ci1
+unit wired to the wrong node) is caught by LVS, and the planted circuit
+fault of `signoff/firstcascade.toml` (`sc2_switch_min_length`, a stage-2
+mid-rail switch at minimum length) by `switch_ron`. The verdict of
+`signoff/firstcascade.toml` is SIGNOFF OPEN: every row it runs is met, and
+the four rows that need the model stand in `signoff/pending`.
 
 | Logic row | Limit | Figure |
 |---|---|---|
-| Self-checking bench (`logic_tb.failures`) | 0 | 0 of 2114 checks |
+| Self-checking bench (`logic_tb.failures`) | 0 | 0 |
 | Reset test (`logic_reset.unknown_outputs`) | 0 | 0 |
 | Setup and hold slack, routed, slow and fast Liberty with 5 % derate (`logic_flow`) | >= 0 ns | 189.1 and 0.106 ns |
 | Route violations (`logic_flow.route_violations`) | 0 | 0 |
 
-The OTA gains are the two rows still missed, and they stand in
-`signoff/pending` with their figures.
+The block rows at the crossings of the supply, temperature and passive
+ranges are in `doc/crossings.rst`, and a run through a mode change and back
+in `doc/mode_change.rst`. Both are outside CI.
 
 ## 3. Use
 
@@ -115,7 +139,7 @@ command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 | `make mode_change` | The whole modulator through mode H, mode L and mode H again, with 64 reset clocks after each change, outside CI. |
 | `sh flow/run_flow.sh` | fc_cancel through the stock OpenROAD flow, printing slack and route violations. |
 
-`make run` takes about 30 CPU minutes (section 5).
+`make run` takes about 15 CPU minutes (section 5).
 
 CI (`.ci/run`) installs what it uses, builds the co-simulation model of the
 logic, runs `make test`, prints `signoff/pending` and runs `signoff run` on
@@ -138,26 +162,33 @@ every configuration.
 ## 5. CPU time
 
 The table below gives the CPU minutes of each bench's ngspice runs, summed
-over its corners or samples, in the `.ci/run` of commit bdc5715 on an 8-core
-machine with nothing else running. They were read from each ngspice
-process's CPU time while it ran, sampled every 2 s, so a bench shorter than
-that reads low.
+over its corners or samples, in the `.ci/run` of commit 8d6c535 that section
+2 quotes. They were read from each ngspice process's CPU time while it ran,
+sampled every second (`tools/cpu_watch.py`), so a run shorter than that
+reads low or not at all. The machine had 8 cores; for most of the run three
+of them also ran `make crossings` and `make mode_change`, whose ngspice runs
+are left out of the table.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| mod_h | tt, ss_cold, ss_hot, ff_cold | 117.9 (29.1 at tt) |
-| mod_l | tt | 34.9 |
-| startup | four corners | 22.8 |
-| int1_settle | four corners | 9.0 |
-| comparator_offset | 30 samples at tt | 6.1 |
-| cancel_cosim | tt | 1.7 |
-| comparator, clockgen, dacdrive | four corners each | 1.8 |
-| ota1_ac, ota2_ac, noise_h | four corners each | under 0.5 |
+| mod_h | tt, ss_cold, ss_hot, ff_cold | 59.2 |
+| mod_l | tt | 16.4 |
+| int1_settle | four corners, and three in `integrator1.toml` | 13.5 |
+| startup | four corners | 11.1 |
+| sc2_ratio | 20 samples at tt | 8.0 |
+| ota1_offset | 30 samples at tt | 6.2 |
+| comparator_offset | 30 samples at tt | 5.5 |
+| cancel_cosim | tt | 1.3 |
+| comparator, clockgen, dacdrive | four corners each | 1.5 |
+| ota1_ac, ota2_ac, noise_h, sw_ron | four corners each (ota1_ac also in mode L) | 0.4 |
+| all ngspice runs | 126 | 123.1 |
 
-One mod_h run at tt takes 29.1 CPU minutes for 322 clocks (5.4 CPU seconds
-a clock) with gear integration at reltol=1e-4, against the plan's 15. At
-reltol=5e-4 it would take about half as long, but Newton then ran away
-within 1 to 24 clocks after reset (`doc/failures.rst`, 2.3). The whole
-`.ci/run` took 35.3 minutes on 8 cores and 197 CPU minutes, against the plan's 30 minutes,
-and more than the 150 CPU minutes that would let it pass on a 2-core
-machine within CI's 120 minutes.
+The whole `.ci/run` took 35.0 minutes and 126.3 CPU minutes (user and
+system time of the script and its children, from `/usr/bin/time`), inside
+the 150 CPU minutes that let it pass on a 2-core machine within CI's 120
+minutes. One mode H run costs about 15 CPU minutes for 322 clocks. The
+whole-modulator, startup, ota1_offset and sc2_ratio benches run at
+reltol=1e-3 with breakpoints 0.5 ns apart through the phase switching after
+every CLK edge (firstcascade failures, 2.11); before that, at reltol=1e-4,
+one mode H run took about 29 CPU minutes, and the `.ci/run` of commit
+3b45bd0 took 196 CPU minutes and stopped at ss_hot.
