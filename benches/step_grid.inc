@@ -2,9 +2,10 @@
 * step_grid.inc    breakpoints through the phase switching after each CLK edge
 * ------------------------------------------------------------------------------
 
-* The kit's OSDI transistor models apply no voltage limiting, and ngspice
-* retries a rejected step from the last Newton iterate of the failed one. A
-* trial step across a whole gate transition therefore ran Newton away to NaN
+* The kit's OSDI transistor models apply no voltage limiting, and ngspice's
+* OSDI loader evaluates them at the last Newton iterate, so the retry of a
+* failed step starts, as far as its source shows, where the failed one
+* ended. A trial step across a whole gate transition ran Newton away to NaN
 * and stopped the run with a timestep too small. The sources below drive
 * nothing but their own 1 Gohm loads. Each adds breakpoints 0.5 ns apart,
 * and together they make a grid from 1 ns to 16.5 ns after every CLK edge,
