@@ -174,8 +174,8 @@ finding with its repair, or the pending key where the repair is not done.
      - medium
      - The whole-modulator, startup, ota1_offset and sc2_ratio benches run
        at reltol=1e-3 with the breakpoint grid of F1, and startup steps at
-       up to 10 ns in place of 2 ns. The ``.ci/run`` of commit 8d6c535, on
-       a clean clone with an empty HOME, took 126.3 CPU minutes and 35.0
+       up to 10 ns in place of 2 ns. The ``.ci/run`` of commit 883acd1, on
+       a clean clone with an empty HOME, took 129.5 CPU minutes and 35.8
        minutes on an 8-core machine, with both configurations at SIGNOFF
        OPEN and PASS. README section 5 gives the CPU minutes of each bench.
      - README section 5

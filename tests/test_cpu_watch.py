@@ -110,3 +110,15 @@ def test_other_runs_stay_out_of_the_total(tmp_path):
     assert "| all ngspice runs of this sign-off | 2 | 3.0 |" in lines
     assert lines[-1] == "| startup (other run on the machine), not counted | 1 | 10.0 |"
     assert lines.index("| mod_h | 1 | 2.0 |") < lines.index("| sw_ron (fault copy) | 1 | 1.0 |")
+
+
+def test_fault_runs_inside_the_project_are_apart(tmp_path):
+    path = tmp_path / "cpu.csv"
+    runs = {
+        ("1", 1): {"pid": "1", "start": 1, "cwd": "/p/build/signoff/a/spec/sw_ron/tt", "cpu_s": 3.0},
+        ("2", 1): {"pid": "2", "start": 1, "cwd": "/p/build/signoff/a/faults/slip/run/spec/sw_ron/tt",
+                   "cpu_s": 9.0},
+    }
+    cpu_watch.write(runs, str(path))
+    assert sorted(cpu_watch.read(str(path), root="/p")) == [
+        ("sw_ron", "tt", 3.0), ("sw_ron (fault copy)", "tt", 9.0)]

@@ -4,10 +4,10 @@
 # ------------------------------------------------------------------------------
 """watch OUT.csv: samples every ngspice process from /proc until stopped by
 SIGTERM or SIGINT, and keeps the last user and system time of each, with its
-run folder. table OUT.csv: prints the CPU minutes of each bench. Runs in
-the copies of the project that signoff makes for planted faults are listed
-apart, and runs of anything else on the machine are listed after the total
-and not counted in it."""
+run folder. table OUT.csv: prints the CPU minutes of each bench. Runs of
+planted faults (below a faults/ folder, or in a signoff-* copy of the
+project) are listed apart, and runs of anything else on the machine are
+listed after the total and not counted in it."""
 
 import argparse
 import csv
@@ -94,7 +94,10 @@ def read(path, root=None):
         if not match:
             raise ValueError("%s: %s is no signoff run folder" % (path, row["cwd"]))
         bench = match.group(1)
-        if root and not row["cwd"].startswith(os.path.join(os.path.abspath(root), "")):
+        if "/faults/" in row["cwd"]:
+            # signoff runs a planted fault's benches below .../faults/NAME/
+            bench += FAULT_COPY
+        elif root and not row["cwd"].startswith(os.path.join(os.path.abspath(root), "")):
             # signoff copies the project to a signoff-* folder for each planted fault
             name = re.escape(os.path.basename(os.path.abspath(root)))
             copy = re.search(r"/signoff-[^/]+/%s/" % name, row["cwd"])

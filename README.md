@@ -37,7 +37,8 @@ sg13_lv MOS, cap_cmim and rppd; the logic is SystemVerilog.
 
 The table below gives the main figures. Every figure comes from the `signoff
 run` of both configurations inside one `.ci/run` on a clean clone of commit
-8d6c535, with an empty HOME, on an 8-core machine. The first integrator is
+883acd1, with an empty HOME, on an 8-core machine; a run of 8d6c535 gave the
+same figures to the last printed digit. The first integrator is
 drawn (`doc/integrator1_layout.rst`): every bench that holds OTA1 or the
 first integrator's switched-capacitor network simulates them from Magic's
 extraction of the layout with parallel fingers merged (`make extract`).
@@ -162,28 +163,26 @@ every configuration.
 ## 5. CPU time
 
 The table below gives the CPU minutes of each bench's ngspice runs, summed
-over its corners or samples, in the `.ci/run` of commit 8d6c535 that section
-2 quotes. They were read from each ngspice process's CPU time while it ran,
-sampled every second (`tools/cpu_watch.py`), so a run shorter than that
-reads low or not at all. The machine had 8 cores; for most of the run three
-of them also ran `make crossings` and `make mode_change`, whose ngspice runs
-are left out of the table.
+over its corners or samples, in the `.ci/run` of commit 883acd1 that section
+2 quotes, on an 8-core machine with nothing else running. They were read
+from each ngspice process's CPU time while it ran, sampled every second
+(`tools/cpu_watch.py`), so a run shorter than that reads low or not at all.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| mod_h | tt, ss_cold, ss_hot, ff_cold | 59.2 |
-| mod_l | tt | 16.4 |
-| int1_settle | four corners, and three in `integrator1.toml` | 13.5 |
-| startup | four corners | 11.1 |
-| sc2_ratio | 20 samples at tt | 8.0 |
-| ota1_offset | 30 samples at tt | 6.2 |
+| mod_h | tt, ss_cold, ss_hot, ff_cold | 60.3 |
+| mod_l | tt | 16.8 |
+| int1_settle | four corners, and three in `integrator1.toml` | 14.0 |
+| startup | four corners | 11.4 |
+| sc2_ratio | 20 samples at tt | 8.2 |
+| ota1_offset | 30 samples at tt | 6.6 |
 | comparator_offset | 30 samples at tt | 5.5 |
 | cancel_cosim | tt | 1.3 |
 | comparator, clockgen, dacdrive | four corners each | 1.5 |
-| ota1_ac, ota2_ac, noise_h, sw_ron | four corners each (ota1_ac also in mode L) | 0.4 |
-| all ngspice runs | 126 | 123.1 |
+| ota1_ac, ota2_ac, noise_h, sw_ron | four corners each (ota1_ac also in mode L), and sw_ron in the planted fault | 0.4 |
+| all ngspice runs | 131 | 126.0 |
 
-The whole `.ci/run` took 35.0 minutes and 126.3 CPU minutes (user and
+The whole `.ci/run` took 35.8 minutes and 129.5 CPU minutes (user and
 system time of the script and its children, from `/usr/bin/time`), inside
 the 150 CPU minutes that let it pass on a 2-core machine within CI's 120
 minutes. One mode H run costs about 15 CPU minutes for 322 clocks. The
