@@ -89,17 +89,22 @@ def test_missing_record_fails(tmp_path):
     assert result.returncode != 0
 
 
-def test_runs_outside_the_project_are_apart(tmp_path):
+def read_runs(tmp_path, folders, root="/p"):
+    """Write one run for each (folder, CPU seconds) and read them back as the table sees them."""
     path = tmp_path / "cpu.csv"
-    runs = {
-        ("1", 1): {"pid": "1", "start": 1, "cwd": "/p/build/signoff/a/spec/startup/tt", "cpu_s": 60.0},
-        ("2", 1): {"pid": "2", "start": 1, "cwd": "/var/tmp/signoff-x1/p/build/signoff/a/spec/startup/tt",
-                   "cpu_s": 30.0},
-        ("3", 1): {"pid": "3", "start": 1, "cwd": "/p2/build/signoff/a/spec/startup/tt", "cpu_s": 6.0},
-        ("4", 1): {"pid": "4", "start": 1, "cwd": "/w/p/build/crossings/spec/startup/tt", "cpu_s": 12.0},
-    }
+    runs = {(str(pid), 1): {"pid": str(pid), "start": 1, "cwd": cwd, "cpu_s": cpu_s}
+            for pid, (cwd, cpu_s) in enumerate(folders, start=1)}
     cpu_watch.write(runs, str(path))
-    assert sorted(cpu_watch.read(str(path), root="/p")) == [
+    return sorted(cpu_watch.read(str(path), root=root))
+
+
+def test_runs_outside_the_project_are_apart(tmp_path):
+    assert read_runs(tmp_path, [
+        ("/p/build/signoff/a/spec/startup/tt", 60.0),
+        ("/var/tmp/signoff-x1/p/build/signoff/a/spec/startup/tt", 30.0),
+        ("/p2/build/signoff/a/spec/startup/tt", 6.0),
+        ("/w/p/build/crossings/spec/startup/tt", 12.0),
+    ]) == [
         ("startup", "tt", 60.0), ("startup (fault copy)", "tt", 30.0),
         ("startup (other run on the machine)", "tt", 6.0), ("startup (other run on the machine)", "tt", 12.0)]
 
@@ -113,12 +118,7 @@ def test_other_runs_stay_out_of_the_total(tmp_path):
 
 
 def test_fault_runs_inside_the_project_are_apart(tmp_path):
-    path = tmp_path / "cpu.csv"
-    runs = {
-        ("1", 1): {"pid": "1", "start": 1, "cwd": "/p/build/signoff/a/spec/sw_ron/tt", "cpu_s": 3.0},
-        ("2", 1): {"pid": "2", "start": 1, "cwd": "/p/build/signoff/a/faults/slip/run/spec/sw_ron/tt",
-                   "cpu_s": 9.0},
-    }
-    cpu_watch.write(runs, str(path))
-    assert sorted(cpu_watch.read(str(path), root="/p")) == [
-        ("sw_ron", "tt", 3.0), ("sw_ron (fault copy)", "tt", 9.0)]
+    assert read_runs(tmp_path, [
+        ("/p/build/signoff/a/spec/sw_ron/tt", 3.0),
+        ("/p/build/signoff/a/faults/slip/run/spec/sw_ron/tt", 9.0),
+    ]) == [("sw_ron", "tt", 3.0), ("sw_ron (fault copy)", "tt", 9.0)]
