@@ -9,7 +9,7 @@
 * Gear integration at reltol=1e-3, with a grid of breakpoints through the
 * phase switching after each CLK edge (step_grid.inc). Without the grid the
 * run stopped with Newton at NaN about 10 ns after a rising CLK edge: at
-* reltol=1e-3 and 5e-4 within 5 to 70 clocks after reset, and at 1e-4 at
+* reltol=1e-3 and 5e-4 within 1 to 68 clocks after reset, and at 1e-4 at
 * clock 274 of 322 at ss_hot. At 1e-3 Newton's tolerance is about 0.6 mV at
 * mid-rail; the DC figures of mode H at ss_hot moved by 0.02 % of full scale
 * against a run at 1e-4 (firstcascade failures, section 2.11).

@@ -177,8 +177,8 @@ finding with its repair, or the pending key where the repair is not done.
        up to 10 ns in place of 2 ns. The ``.ci/run`` of commit 883acd1, on
        a clean clone with an empty HOME, took 129.5 CPU minutes and 35.8
        minutes on an 8-core machine, with both configurations at SIGNOFF
-       OPEN and PASS. A second run of the same benches on the same machine
-       took 156.8 CPU minutes, so the budget is not held with margin; it
+       OPEN and PASS. Two more runs of the same benches on the same machine
+       took 156.8 and 146.7 CPU minutes, so the budget is not held with margin; it
        stays open in ``signoff/pending`` as ``ci_cpu``. README section 5
        gives the CPU minutes of each bench.
      - README section 5

@@ -188,8 +188,10 @@ the 150 CPU minutes that let it pass on a 2-core machine within CI's 120
 minutes. The CPU time of the same benches is not steady on this machine: a
 `.ci/run` of commit eed7a80, whose benches and circuits are those of
 883acd1, gave the same verdicts and took 43.5 minutes and 156.8 CPU
-minutes, with every bench 15 % to 35 % slower (mod_h 73.9). That run is
-over the budget, which stands in `signoff/pending` as `ci_cpu`. One mode H run costs about 15 CPU minutes for 322 clocks. The
+minutes, with every bench 15 % to 35 % slower (mod_h 73.9), and one of
+6231859, again the same benches, took 40.5 minutes and 146.7 CPU minutes.
+The second run is over the budget, which stands in `signoff/pending` as
+`ci_cpu`. One mode H run costs about 15 CPU minutes for 322 clocks. The
 whole-modulator, startup, ota1_offset and sc2_ratio benches run at
 reltol=1e-3 with breakpoints 0.5 ns apart through the phase switching after
 every CLK edge (firstcascade failures, 2.11); before that, at reltol=1e-4,
