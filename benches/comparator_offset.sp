@@ -50,6 +50,10 @@ CQB QB 0 20f
 * A current tolerance of 10 pA stops a 'timestep too small' at VDD that
 * some mismatch samples met with the default of 1 pA.
 .option abstol=1e-11
+
+* The operating point goes to source stepping at once, which took a sixth
+* of the CPU time off sample 1 and moved its offset by 0.1 uV.
+.option gminsteps=0
 .tran 0.1n {tend + tper} 0 1n
 .save v(Q) v(INPS) v(INNS)
 

@@ -6,15 +6,18 @@
 .include $ROOT/ip/fc_integrator2.spice
 .include $ROOT/ip/fc_modulator.spice
 
-* Gear integration at reltol=1e-3, with a grid of breakpoints through the
-* phase switching after each CLK edge (step_grid.inc). Without the grid the
-* run stopped with Newton at NaN about 10 ns after a rising CLK edge: at
-* reltol=1e-3 and 5e-4 within 1 to 68 clocks after reset, and at 1e-4 at
-* clock 274 of 322 at ss_hot. At 1e-3 Newton's tolerance is about 0.6 mV at
-* mid-rail; the DC figures of mode H at ss_hot moved by 0.02 % of full scale
-* against a run at 1e-4 (firstcascade failures, section 2.11).
+* Trapezoidal integration at reltol=1e-3, with a grid of breakpoints through
+* the phase switching after each CLK edge and another through the supply
+* ramp (step_grid.inc). Without the edge grid the run stopped with Newton
+* at NaN about 10 ns after a rising CLK edge: at reltol=1e-3 and 5e-4
+* within 1 to 68 clocks after reset, and at 1e-4 at clock 274 of 322 at
+* ss_hot. At 1e-3 Newton's tolerance is about 0.6 mV at mid-rail; the DC
+* figures of mode H at ss_hot moved by 0.02 % of full scale against a run
+* at 1e-4, and by another 0.02 % from gear to trapezoidal integration,
+* which takes a quarter less CPU time (firstcascade failures, 2.11 and
+* 2.15).
 
-.options reltol=1e-3
+.options reltol=1e-3 method=trap
 
 .param tclk     = {1/fclk}
 .param tramp    = 5u
@@ -64,6 +67,7 @@ Vclk2   clk_mid 0 pulse(0 {vdd/2} {tstart + 0.5n} 0.5n 0.5n {tclk/2 - 0.5n} {tcl
 Rclk    clk_src clk 50
 .include $ROOT/benches/step_grid.inc
 Xgrid   0 bench_step_grid t0={tstart} half={tclk/2}
+Xramp   0 bench_ramp_grid tend={tramp}
 Vmode   mode_src 0 pwl(0 0 {tramp} {mode_level})
 Rmode   mode_src mode_h 1k
 Vrst    rst_src 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease + 0.5n} {vdd/2} {trelease + 1n} 0)

@@ -100,6 +100,11 @@ Cw_v1n v1n 0 20f
 * 2 ns step, at 33 % less CPU time.
 .options reltol=1e-3
 
+* Each operating point goes to source stepping at once. Gmin stepping took
+* about 3000 Newton iterations on the floating CMFB lines, two thirds of
+* the CPU time of sample 2, for the same offset to the printed digit.
+.options gminsteps=0
+
 * The CMFB lines float at DC, so a plain operating point leaves them at 0 V
 * and the outputs at the rail, and the refresh then takes about 12 clocks.
 * The run starts instead from the outputs at VCM and the CMFB lines at VBN,

@@ -140,6 +140,10 @@ Cw_v2n v2n 0 8f
 * reltol=1e-4 with a 2 ns step, at 37 % less CPU time.
 .options reltol=1e-3
 
+* Each operating point goes to source stepping at once. Gmin stepping on
+* the floating CMFB lines took a fifth of the CPU time of sample 2.
+.options gminsteps=0
+
 * The CMFB line floats at DC, so the run starts from the outputs at VCM and
 * the CMFB line at VBN, as in ota1_offset. VBN is read from a first 2 ns run
 * that starts from a guess, because a plain operating point failed in a

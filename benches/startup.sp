@@ -100,12 +100,13 @@ Cw_v2n v2n 0 8f
 * floating plates in the non-overlap gap, as in int1_settle
 .options rshunt=1e12
 
-* reltol=1e-3 and the breakpoint grid, as in the whole-modulator benches,
-* with the step held to 10 ns through the supply ramp and between the
-* edges. The common mode moved by 0.55 mV at tt against reltol=1e-4 with a
-* 2 ns step. With a 30 ns step the run stopped during the ramp at ss_cold,
-* near 0.44 V of supply.
-.options reltol=1e-3
+* Trapezoidal integration at reltol=1e-3 and the breakpoint grid, as in the
+* whole-modulator benches, with the step held to 10 ns through the supply
+* ramp and between the edges. The common mode moved by 0.55 mV at tt
+* against gear at reltol=1e-4 with a 2 ns step, and by 1.1 mV at tt from
+* gear to trapezoidal at 1e-3. With a 30 ns step the run stopped during
+* the ramp at ss_cold, near 0.44 V of supply.
+.options reltol=1e-3 method=trap
 
 .control
 save v1p v1n v2p v2n vcm

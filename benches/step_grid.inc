@@ -35,3 +35,12 @@ Rg6  g6 ref 1g
 Vg7  g7 ref pulse(0 1 {t0 + 15n} 0.5n 0.5n 0.5n {half} {count})
 Rg7  g7 ref 1g
 .ends bench_step_grid
+
+* Breakpoints 10 ns apart through the supply ramp, from t = 0 to tend. With
+* trapezoidal integration the whole modulator stopped in the ramp at 30 ns
+* and 122 ns steps, near 0.4 V of supply.
+
+.subckt bench_ramp_grid ref params: tend=5u
+Vr0  r0 ref pulse(0 1 0 10n 10n 10n 40n {ceil(tend/40n)})
+Rr0  r0 ref 1g
+.ends bench_ramp_grid
