@@ -154,9 +154,11 @@ finding with its repair, or the pending key where the repair is not done.
      - medium
      - The delays are two inverters with 2.2 um channels per chain. The
        breakpoint grid of F1 lets the whole-modulator benches run at
-       reltol=1e-3, so a mode H run takes about 15 CPU minutes for 322
-       clocks, against 29 at reltol=1e-4. The README gives each bench's CPU
-       time from one CI run.
+       reltol=1e-3, and trapezoidal integration with a second grid through
+       the supply ramp takes a quarter off that, so a mode H run takes
+       about 12 CPU minutes for 322 clocks, against 15 with gear and 29 at
+       reltol=1e-4 (firstcascade failures, 2.15). The README gives each
+       bench's CPU time from one CI run.
      - ``spec:clock_gap`` at four corners; README section 5
    * - F4
      - OTA1's DC gain is 48.3 dB at ss_hot at the edge of the swing, and
@@ -174,13 +176,15 @@ finding with its repair, or the pending key where the repair is not done.
      - medium
      - The whole-modulator, startup, ota1_offset and sc2_ratio benches run
        at reltol=1e-3 with the breakpoint grid of F1, and startup steps at
-       up to 10 ns in place of 2 ns. The ``.ci/run`` of commit 883acd1, on
-       a clean clone with an empty HOME, took 129.5 CPU minutes and 35.8
-       minutes on an 8-core machine, with both configurations at SIGNOFF
-       OPEN and PASS. Two more runs of the same benches on the same machine
-       took 156.8 and 146.7 CPU minutes, so the budget is not held with margin; it
-       stays open in ``signoff/pending`` as ``ci_cpu``. README section 5
-       gives the CPU minutes of each bench.
+       up to 10 ns in place of 2 ns. Three ``.ci/run`` runs of those
+       benches took 129.5, 156.8 and 146.7 CPU minutes on the same 8-core
+       machine, so the budget was not held with margin. The whole-modulator
+       and startup benches now run trapezoidal integration, and the
+       mismatch benches leave gmin stepping out of their operating points
+       (firstcascade failures, 2.15 and 2.16). The ``.ci/run`` of commit
+       40c2ef7, on a clean clone with an empty HOME, took 108.5 CPU minutes
+       and 30.3 minutes, with both configurations at SIGNOFF OPEN and PASS.
+       README section 5 gives the CPU minutes of each bench.
      - README section 5
    * - F6
      - The DC figures take their codes from an Icarus replay of fc_cancel

@@ -37,8 +37,7 @@ sg13_lv MOS, cap_cmim and rppd; the logic is SystemVerilog.
 
 The table below gives the main figures. Every figure comes from the `signoff
 run` of both configurations inside one `.ci/run` on a clean clone of commit
-883acd1, with an empty HOME, on an 8-core machine; a run of 8d6c535 gave the
-same figures to the last printed digit. The first integrator is
+40c2ef7, with an empty HOME, on an 8-core machine. The first integrator is
 drawn (`doc/integrator1_layout.rst`): every bench that holds OTA1 or the
 first integrator's switched-capacitor network simulates them from Magic's
 extraction of the layout with parallel fingers merged (`make extract`).
@@ -50,14 +49,14 @@ that needs them stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| DC conversion error, mode H (`mod_h.error_pct`, extracted) | <= 2.5 % | 0.092 | 0.068 | 0.057 | 0.092 |
-| Triangle-weighted mean, mode H, input +0.3001 FS | | 0.29918 | 0.29942 | 0.29954 | 0.29918 |
-| Power, mode H (`mod_h.power_uw`, extracted) | <= 500 uW | 231.5 | 206.3 | 207.2 | 256.4 |
-| Interstage gain, fitted (`mod_h.interstage_gain`, own row) | 0.97 to 1.03 | 1.00002 | 1.00006 | 1.00004 | 1.00002 |
-| E1 weight, fitted (`mod_h.e1_match`, own row) | 0.95 to 1.05 | 0.9947 | 0.9981 | 0.9977 | 0.9921 |
-| Clocks on which Y2 follows V2 (`mod_h.y2_follow_pct`, own row) | >= 95 % | 99.6 | 100 | 100 | 100 |
+| DC conversion error, mode H (`mod_h.error_pct`, extracted) | <= 2.5 % | 0.108 | 0.062 | 0.074 | 0.094 |
+| Triangle-weighted mean, mode H, input +0.3001 to +0.3002 FS | | 0.29906 | 0.29954 | 0.29942 | 0.29918 |
+| Power, mode H (`mod_h.power_uw`, extracted) | <= 500 uW | 231.7 | 206.5 | 207.3 | 256.8 |
+| Interstage gain, fitted (`mod_h.interstage_gain`, own row) | 0.97 to 1.03 | 0.99987 | 1.00048 | 0.99993 | 1.00048 |
+| E1 weight, fitted (`mod_h.e1_match`, own row) | 0.95 to 1.05 | 0.9949 | 0.9979 | 0.9978 | 0.9936 |
+| Clocks on which Y2 follows V2 (`mod_h.y2_follow_pct`, own row) | >= 95 % | 99.6 | 100 | 99.6 | 99.6 |
 | Codes off the algebra (`mod_h.code_mismatches`, own row) | 0 | 0 | 0 | 0 | 0 |
-| VREFP current during reset (`mod_h.reset_ref_ua`, own row) | <= 20 uA | 2.72 | 2.99 | 2.96 | 2.43 |
+| VREFP current during reset (`mod_h.reset_ref_ua`, own row) | <= 20 uA | 2.72 | 3.02 | 2.99 | 2.43 |
 | OTA1 DC gain, worst over the swing (`ota1_ac.dc_gain_db`, own row, extracted) | >= 70 dB | 86.5 | 81.8 | 72.7 | 89.2 |
 | OTA1 phase margin (`ota1_ac.pm_deg`, extracted) | >= 55 deg | 64.2 | 64.7 | 66.8 | 61.6 |
 | OTA1 phase margin, mode L (`ota1_ac.pm_deg`, own row, extracted) | >= 55 deg | 77.1 | 77.5 | 78.1 | 76.1 |
@@ -67,7 +66,7 @@ that needs them stands in `signoff/pending`.
 | OTA2 common-mode margin (`ota2_ac.cm_pm_deg`) | >= 45 deg | 86.0 | 87.4 | 88.1 | 85.6 |
 | Input-referred noise at 70 C (`noise_h.noise_uv`, estimate from .noise, extracted) | <= 16 uV | 13.57 | 13.36 | 13.36 | 14.05 |
 | Integrator 1 settling error (`int1_settle.settle_pct`, extracted) | <= 0.1 % | 0.00012 | 0.00095 | 0.0011 | 0.00028 |
-| Start-up common-mode error (`startup.cm_error_mv`, extracted) | <= 30 mV | 17.2 | 20.2 | 16.2 | 15.9 |
+| Start-up common-mode error (`startup.cm_error_mv`, extracted) | <= 30 mV | 16.1 | 20.4 | 16.2 | 15.3 |
 | Least phase gap (`clockgen.gap_min_ns`, own row) | >= 1.5 ns | 2.90 | 3.62 | 4.30 | 2.17 |
 | P2 width (`clockgen.p2_width_ns`, own row) | >= 230 ns | 237.4 | 235.8 | 234.3 | 239.0 |
 | Comparator decision for 1 mV (`comparator.t_decide_ns`, own row) | <= 5 ns | 0.88 | 1.37 | 1.37 | 0.62 |
@@ -78,8 +77,8 @@ The noise row fixes its temperature at 70 C, so ss_cold and ss_hot, which
 differ only in temperature, read the same. Mode L runs on transistors at tt
 alone. Its DC conversion error is 0.062 % of full scale (`mod_l.error_pct`,
 limit 2.5 %, weighted mean -0.30063 FS for an input of -0.30001 FS), its
-power 16.0 uW (`mod_l.power_uw`, limit 70 uW), its fitted interstage gain
-1.00002 and its E1 weight 0.9944. The power is read at the supply pin, which
+power 16.1 uW (`mod_l.power_uw`, limit 70 uW), its fitted interstage gain
+0.99999 and its E1 weight 0.9945. The power is read at the supply pin, which
 sits 1 % below the corner's supply behind the bench's 50 ohm source, plus
 the power that the bench's references and bias current deliver.
 
@@ -89,7 +88,7 @@ The mismatch rows run fixed-seed samples at tt:
 |---|---|---|---|
 | OTA1 input offset, untrimmed (`ota1_offset.offset_mv`, own row, extracted) | +-3 mV | 30 | -1.55 to +1.66 mV |
 | Stage-2 Y1 weight over its Y2 weight less one (`sc2_ratio.eps_pct`, own row) | +-0.5 % | 20 | -0.39 to +0.41 % |
-| Comparator offset (`comparator_offset.offset_mv`, own row) | <= 30 mV | 30 | 14.4 mV |
+| Comparator offset (`comparator_offset.offset_mv`, own row) | <= 30 mV | 30 | 14.3 mV |
 
 `signoff/integrator1.toml` signs off the drawn first integrator alone: zero
 DRC errors, an LVS match, and its extracted settling error of 0.00012,
@@ -140,7 +139,7 @@ command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 | `make mode_change` | The whole modulator through mode H, mode L and mode H again, with 64 reset clocks after each change, outside CI. |
 | `sh flow/run_flow.sh` | fc_cancel through the stock OpenROAD flow, printing slack and route violations. |
 
-`make run` takes about 15 CPU minutes (section 5).
+`make run` takes about 12 CPU minutes (section 5).
 
 CI (`.ci/run`) installs what it uses, builds the co-simulation model of the
 logic, runs `make test`, prints `signoff/pending` and runs `signoff run` on
@@ -163,37 +162,37 @@ every configuration.
 ## 5. CPU time
 
 The table below gives the CPU minutes of each bench's ngspice runs, summed
-over its corners or samples, in the `.ci/run` of commit 883acd1 that section
+over its corners or samples, in the `.ci/run` of commit 40c2ef7 that section
 2 quotes, on an 8-core machine with nothing else running. They were read
 from each ngspice process's CPU time while it ran, sampled every second
 (`tools/cpu_watch.py`), so a run shorter than that reads low or not at all.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| mod_h | tt, ss_cold, ss_hot, ff_cold | 60.3 |
-| mod_l | tt | 16.8 |
-| int1_settle | four corners, and three in `integrator1.toml` | 14.0 |
-| startup | four corners | 11.4 |
-| sc2_ratio | 20 samples at tt | 8.2 |
-| ota1_offset | 30 samples at tt | 6.6 |
-| comparator_offset | 30 samples at tt | 5.5 |
+| mod_h | tt, ss_cold, ss_hot, ff_cold | 49.2 |
+| int1_settle | four corners, and three in `integrator1.toml` | 14.2 |
+| mod_l | tt | 13.3 |
+| startup | four corners | 9.3 |
+| sc2_ratio | 20 samples at tt | 7.0 |
+| comparator_offset | 30 samples at tt | 5.7 |
+| ota1_offset | 30 samples at tt | 3.1 |
 | cancel_cosim | tt | 1.3 |
 | comparator, clockgen, dacdrive | four corners each | 1.5 |
 | ota1_ac, ota2_ac, noise_h, sw_ron | four corners each (ota1_ac also in mode L), and sw_ron in the planted fault | 0.4 |
-| all ngspice runs | 131 | 126.0 |
+| all ngspice runs | 127 | 105.1 |
 
-The whole `.ci/run` took 35.8 minutes and 129.5 CPU minutes (user and
+The whole `.ci/run` took 30.3 minutes and 108.5 CPU minutes (user and
 system time of the script and its children, from `/usr/bin/time`), inside
 the 150 CPU minutes that let it pass on a 2-core machine within CI's 120
-minutes. The CPU time of the same benches is not steady on this machine: a
-`.ci/run` of commit eed7a80, whose benches and circuits are those of
-883acd1, gave the same verdicts and took 43.5 minutes and 156.8 CPU
-minutes, with every bench 15 % to 35 % slower (mod_h 73.9), and one of
-6231859, again the same benches, took 40.5 minutes and 146.7 CPU minutes.
-The second run is over the budget, which stands in `signoff/pending` as
-`ci_cpu`. One mode H run costs about 15 CPU minutes for 322 clocks. The
-whole-modulator, startup, ota1_offset and sc2_ratio benches run at
-reltol=1e-3 with breakpoints 0.5 ns apart through the phase switching after
-every CLK edge (firstcascade failures, 2.11); before that, at reltol=1e-4,
-one mode H run took about 29 CPU minutes, and the `.ci/run` of commit
-3b45bd0 took 196 CPU minutes and stopped at ss_hot.
+minutes. The CPU time of the same work is not steady on this machine: three
+runs of commits 883acd1, eed7a80 and 6231859, whose benches are the same,
+took 129.5, 156.8 and 146.7 CPU minutes. A rise of 21 %, as from the first
+of those runs to the second, would bring this run to 131 CPU minutes. One
+mode H run now costs about 12 CPU minutes for 322 clocks. The whole-modulator and startup benches
+run trapezoidal integration at reltol=1e-3, with breakpoints 0.5 ns apart
+through the phase switching after every CLK edge and 10 ns apart through
+the supply ramp, and the mismatch benches leave gmin stepping out of their
+operating points (firstcascade failures, 2.11, 2.15 and 2.16). Before that,
+with gear integration, the ngspice runs took 126.0 CPU minutes in the run of
+883acd1 and 140.2 in a run of e7c812c, and at reltol=1e-4 one mode H run
+took about 29 CPU minutes.
