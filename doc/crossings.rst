@@ -62,8 +62,11 @@ and estimated wire loads. They were made by one run:
 
 which runs two benches at a time. Its CPU time was not measured; the
 machine, 8 cores, was shared with a ``.ci/run`` and the mode-change run.
-The noise row is taken at 70 C at every corner, because the row fixes its
-temperature. The mismatch benches run their nominal sample here, and their
+Since that commit the startup bench runs trapezoidal integration and the
+mismatch benches leave gmin stepping out of their operating points
+(firstcascade failures, 2.15 and 2.16). The crossings have not been run
+again with those benches. The noise row is taken at 70 C at every corner,
+because the row fixes its temperature. The mismatch benches run their nominal sample here, and their
 rows, which hold a statistic over samples at tt, give no verdict at these
 corners.
 
