@@ -66,9 +66,9 @@ Since that commit the startup bench runs trapezoidal integration and the
 mismatch benches leave gmin stepping out of their operating points
 (firstcascade failures, 2.15 and 2.16). The crossings have not been run
 again with those benches. The noise row is taken at 70 C at every corner,
-because the row fixes its temperature. The mismatch benches run their nominal sample here, and their
-rows, which hold a statistic over samples at tt, give no verdict at these
-corners.
+because the row fixes its temperature. The mismatch benches run their
+nominal sample here, and their rows, which hold a statistic over samples at
+tt, give no verdict at these corners.
 
 The table below gives each row's worst figure at each crossing. A row missed
 at a corner would say so in its cell; none is.
