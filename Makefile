@@ -62,7 +62,9 @@ build/merged/%.spice: $(LAYOUT) $(wildcard ip/*.spice) layout/extract.toml tools
 # Main job, tests and sign-off
 # ==============================================================================
 
-run: cosim
+# mod_h simulates the drawn integrator's extraction, so a fresh clone builds
+# the layout and its extraction first.
+run: cosim extract
 	$(SIGNOFF) sim signoff/firstcascade.toml mod_h --corner tt
 
 test:
