@@ -19,9 +19,9 @@ CROSSED := clockgen comparator dacdrive ota1_ac ota2_ac int1_settle startup \
            sw_ron noise_h sc2_ratio ota1_offset
 CORNERS := x_ss_cold,x_ff_hot,x_ss_bcs,x_ff_wcs
 
-.PHONY: all cosim layout extract run test signoff crossings mode_change clean
+.PHONY: all cosim model layout extract run test signoff crossings mode_change clean
 
-all: cosim layout extract
+all: cosim model layout extract
 
 # ==============================================================================
 # Cancellation logic for the transistor benches
@@ -36,6 +36,27 @@ $(COSIM): rtl/fc_cancel.sv benches/cosim/fc_cancel_cosim.sv
 $(REPLAY): rtl/fc_cancel.sv benches/cosim/fc_cancel_replay.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s fc_cancel_replay $^
+
+# ==============================================================================
+# Real-number model
+# ==============================================================================
+
+MODEL_SRC := $(addprefix model/,fc_params.sv fc_gauss.sv fc_ota_noise.sv fc_ktc_noise.sv \
+               fc_integrator.sv fc_comparator.sv fc_model.sv fc_model_tb.sv) rtl/fc_cancel.sv
+MODEL     := build/model/fc_model
+
+# Verilator's own compile flags are kept (-Os and no -march), because a
+# target with fused multiply-add would round differently from Icarus.
+model: $(MODEL) $(MODEL).vvp
+
+$(MODEL): $(MODEL_SRC)
+	mkdir -p $(dir $@)
+	verilator --binary -j 2 --top-module fc_model_tb --Mdir $(dir $@)verilator \
+		-o $(abspath $@) $(MODEL_SRC)
+
+$(MODEL).vvp: $(MODEL_SRC)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s fc_model_tb $(MODEL_SRC)
 
 # ==============================================================================
 # Layout of the first integrator
@@ -64,10 +85,10 @@ build/merged/%.spice: $(LAYOUT) $(wildcard ip/*.spice) layout/extract.toml tools
 
 # mod_h simulates the drawn integrator's extraction, so a fresh clone builds
 # the layout and its extraction first.
-run: cosim extract
+run: cosim model extract
 	$(SIGNOFF) sim signoff/firstcascade.toml mod_h --corner tt
 
-test:
+test: cosim model
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, so that one failing does not hide the verdict of
