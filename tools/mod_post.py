@@ -147,8 +147,10 @@ def measure(folder, replay=replay_vvp):
         "algebra_mismatches": int(np.sum(off_algebra)),
         "a1_fit": -fit["kd"] / info["vref_diff"],
     }
-    for name in ("interstage_gain", "e1_match", "y2_follow_pct", "fit1_rms_mv", "fit2_rms_mv"):
+    for name in ("kd", "kv", "ky", "kf", "interstage_gain", "e1_match", "y2_follow_pct",
+                 "fit1_rms_mv", "fit2_rms_mv"):
         figures[name] = fit[name]
+    figures["fit_clocks"] = len(strobes)
     return figures
 
 
@@ -157,9 +159,18 @@ def main(argv=None):
     parser.add_argument("--mode", choices=["h", "l"], required=True)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--replay", default=REPLAY, help="compiled fc_cancel_replay")
+    parser.add_argument("--model", action="store_true",
+                        help="also run the noise-free model at this corner and compare it")
     args = parser.parse_args(argv)
-    return fm.print_figures(f"mod_post ({args.mode})",
-                            lambda: measure(args.folder, replay=lambda levels: replay_vvp(levels, args.replay)))
+
+    def figures():
+        found = measure(args.folder, replay=lambda levels: replay_vvp(levels, args.replay))
+        if args.model:
+            import model_agree
+            found.update(model_agree.agreement(args.folder, found))
+        return found
+
+    return fm.print_figures(f"mod_post ({args.mode})", figures)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,92 @@
+# ------------------------------------------------------------------------------
+# test_model_sndr.py    model and spectrum together on known answers
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+
+import fc_spectrum as spectrum  # noqa: E402
+import model_bench  # noqa: E402
+
+ROOT = os.path.join(HERE, "..")
+CASES = os.path.join(HERE, "cases")
+MODEL = os.path.join(os.environ.get("FC_MODEL_BUILD", os.path.join(ROOT, "build", "model")), "fc_model")
+MODES = {"h": (2.048e6, 1000.0, 8e3), "l": (128e3, 100.0, 500.0)}
+
+
+def measure(tmp_path, params_path, mode, noise, tag):
+    fs_hz, tone_hz, band_hz = MODES[mode]
+    codes = model_bench.run_model(params_path, str(tmp_path / f"codes_{tag}.txt"), model_bench.CLOCKS,
+                                  noise, amplitude_dbfs=-6.0, freq_hz=tone_hz, program=MODEL)
+    return spectrum.spectrum_figures(codes, fs_hz, tone_hz, band_hz)
+
+
+def scaled(tmp_path, source, factor):
+    """A copy of a parameter set with every injected noise voltage times factor."""
+    lines = []
+    for line in open(source):
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if name in ("ota1_white_v2_per_hz", "ota1_flicker_v2"):
+            line = f"{name} = {float(value) * factor ** 2!r}\n"
+        elif name == "temp_c":
+            line = f"{name} = {(float(value) + 273.15) * factor ** 2 - 273.15!r}\n"
+        lines.append(line)
+    path = tmp_path / f"params_x{factor:g}.txt"
+    path.write_text("".join(lines))
+    return str(path)
+
+
+# ==============================================================================
+# Ideal cascade against the textbook
+# ==============================================================================
+
+# Second-order shaping of a 1-bit error of variance 1/3 at OSR 128 gives
+# 88.2 dB at -6 dBFS (Schreier and Temes, Understanding Delta-Sigma Data
+# Converters, section 4.2). From reset, the undithered cascade's error is
+# tonal and mode H reads 3.5 dB better than that.
+@pytest.mark.parametrize("mode", [
+    pytest.param("h", marks=pytest.mark.xfail(
+        strict=True, reason="from reset the ideal cascade reads 91.7 dB in mode H, 3.5 dB above "
+                            "the textbook 88.2 dB, because its stage-2 error is tonal, not white")),
+    "l"])
+def test_ideal_cascade_reads_the_textbook_figure(tmp_path, mode):
+    figures = measure(tmp_path, os.path.join(CASES, f"model_ideal_{mode}.txt"), mode, False, mode)
+    assert figures["sndr_db"] == pytest.approx(spectrum.textbook_sqnr_db(-6.0), abs=1.0)
+
+
+def test_ideal_cascade_figures_as_measured(tmp_path):
+    assert measure(tmp_path, os.path.join(CASES, "model_ideal_h.txt"), "h", False, "h")["sndr_db"] \
+        == pytest.approx(91.7, abs=0.3)
+    assert measure(tmp_path, os.path.join(CASES, "model_ideal_l.txt"), "l", False, "l")["sndr_db"] \
+        == pytest.approx(87.4, abs=0.3)
+
+
+# ==============================================================================
+# Circuit noise
+# ==============================================================================
+
+def circuit_noise(tmp_path, params_path):
+    noisy = measure(tmp_path, params_path, "h", True, "noisy")
+    clean = measure(tmp_path, params_path, "h", False, "clean")
+    return noisy["error_power_fs2"] - clean["error_power_fs2"]
+
+
+def test_doubled_noise_voltage_adds_six_db(tmp_path):
+    source = os.path.join(CASES, "model_noise_h.txt")
+    once = circuit_noise(tmp_path, source)
+    twice = circuit_noise(tmp_path, scaled(tmp_path, source, 2.0))
+    assert 10 * math.log10(twice / once) == pytest.approx(6.02, abs=0.5)
+
+
+def test_noise_free_run_has_no_circuit_noise(tmp_path):
+    params = os.path.join(CASES, "model_noise_h.txt")
+    clean = measure(tmp_path, params, "h", False, "a")
+    again = measure(tmp_path, params, "h", False, "b")
+    assert clean["error_power_fs2"] == again["error_power_fs2"]
