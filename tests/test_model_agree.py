@@ -87,3 +87,17 @@ def test_header_needs_the_cells_line(tmp_path):
     (tmp_path / "run.sp").write_text("* mod_h at tt\n.lib models mos_tt\n.temp 27\n.include cells.spice\nX1 a b c\n")
     path = model_agree.header_from_deck(str(tmp_path))
     assert open(path).read() == ".lib models mos_tt\n.temp 27\n"
+
+
+def test_block_netlist_adds_the_extracted_blocks(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt fc_bias a b\n.ends fc_bias\n")
+    for name in ("fc_ota1", "fc_sc1"):
+        (tmp_path / f"{name}.spice").write_text(f".subckt {name} a b\n.ends {name}\n")
+    config = tmp_path / "config.toml"
+    config.write_text("".join(f'[[cell]]\nname = "{name}"\nextracted = "{tmp_path}/{name}.spice"\n'
+                              for name in ("fc_ota1", "fc_sc1")))
+    text = open(model_agree.block_netlist(str(tmp_path), str(config))).read()
+    assert text.count(".subckt") == 3 and ".subckt fc_sc1" in text and ".subckt fc_ota1" in text
+    config.write_text(f'[[cell]]\nname = "fc_ota1"\nextracted = "{tmp_path}/fc_ota1.spice"\n')
+    with pytest.raises(fm.MeasureError):
+        model_agree.block_netlist(str(tmp_path), str(config))

@@ -8,6 +8,7 @@ triangle-weighted mean of the same 256 codes and the per-clock fit of both
 stages."""
 
 import os
+import tomllib
 
 import numpy as np
 
@@ -19,6 +20,11 @@ COEFFICIENTS = ("kd", "kv", "ky", "kf")
 
 # run.sp of a deck holds the corner's header between its title and the cells
 CELLS_LINE = ".include cells.spice"
+
+# The block runs simulate OTA1 and its network alone, which mod_h's netlist
+# holds only inside the drawn integrator's flat extraction.
+CONFIG = os.path.join("signoff", "firstcascade.toml")
+ALONE = ("fc_ota1", "fc_sc1")
 
 
 def header_from_deck(folder):
@@ -41,6 +47,26 @@ def header_from_deck(folder):
     path = os.path.join(folder, "model_header.spice")
     with open(path, "w") as handle:
         handle.write("\n".join(header) + "\n")
+    return path
+
+
+def block_netlist(folder, config=CONFIG):
+    """mod_h's cells with the extracted OTA1 and network that the configuration names."""
+    try:
+        with open(config, "rb") as handle:
+            cells = {cell["name"]: cell for cell in tomllib.load(handle).get("cell", [])}
+        with open(os.path.join(folder, "cells.spice")) as handle:
+            text = [handle.read()]
+        for name in ALONE:
+            if "extracted" not in cells.get(name, {}):
+                raise fm.MeasureError(f"{config} names no extracted netlist of {name}")
+            with open(cells[name]["extracted"]) as handle:
+                text.append(f"* {name}, extracted\n" + handle.read())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise fm.MeasureError(f"cannot build the block netlist: {error}") from error
+    path = os.path.join(folder, "model_cells.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(text))
     return path
 
 
@@ -87,6 +113,7 @@ def compare(transistor, states, window=fm.WINDOW):
 def agreement(folder, transistor, program=model_bench.MODEL):
     """Block runs at the deck's corner, the noise-free model, and compare()."""
     os.environ["SIGNOFF_HEADER"] = header_from_deck(folder)
+    os.environ["SIGNOFF_NETLIST"] = block_netlist(folder)
     count = max(fm.WINDOW, int(transistor["fit_clocks"])) + 1
     states_path = os.path.join(folder, "model_states.txt")
     try:
