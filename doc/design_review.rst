@@ -202,3 +202,80 @@ finding with its repair, or the pending key where the repair is not done.
      - low
      - It now says what was computed and run.
      - this document
+
+3. Findings on the model plan
+=============================
+
+The closed corners were then run again from a fresh clone, and the plan
+for the model was worked through the landed design (Review of the closed
+corners and of the model plan, section 2). The table below gives each
+finding with its repair and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - ``make run`` in a fresh clone stopped after 0.7 s, because mod_h
+       reads the drawn integrator's merged extraction and only ``make all``
+       wrote it.
+     - high
+     - ``make run`` builds the layout, its extraction and the real-number
+       model first (firstcascade failures, 4.1).
+     - ``git clone`` and ``make run`` in a fresh folder with an empty HOME
+       (README section 3)
+   * - M1
+     - Stage 2's Y1 weight leaks E1 second-order shaped, so a planted fault
+       on C2y cannot fail sndr_h. The weight that leaks first-order is
+       c_v = e1_match x interstage gain.
+     - high
+     - The planted circuit fault leaves one of the four C2v units of the
+       P half out (``c2v_unit_missing``), aimed at ``sndr_h_typical``, a
+       copy of sndr_h at tt. The model bench prints c_v at every corner
+       and sample.
+     - ``spec:sndr_h_typical`` with the fault ``c2v_unit_missing``
+       (bench ``model``)
+   * - M2
+     - Block runs at four corners and eight samples in both modes, with a
+       fault rerunning them at every corner, would add about 40 CPU
+       minutes and take CI to about 170.
+     - high
+     - Mismatch samples run mode H alone, mode L and the level sweep run
+       at the corners, mode L reuses the mode H integrator transient, and
+       the fault is aimed at a row held at tt. The block runs of mode H
+       take about 55 CPU s a corner or sample.
+     - README section 5
+   * - M3
+     - The triangle-weighted mean equals the input plus stage 1's offset in
+       any cascade, so a model with stage 2 of the wrong sign still agrees
+       within about 0.1 %.
+     - high
+     - mod_h runs the noise-free model from the reset state on the same
+       input and fits its record per clock as it fits the transistor
+       record. Rows hold kd, kv, ky and kf within 0.5 %.
+     - ``spec:agree_kd``, ``spec:agree_kv``, ``spec:agree_ky``,
+       ``spec:agree_kf`` (bench ``mod_h``); ``tests/test_model_agree.py``
+       shows the miswired stage 2 failing kv by 200 %
+   * - M4
+     - A 16384-point FFT of the undecimated mode H stream has 125 Hz bins,
+       and its DC and tone lobes hide three quarters of OTA1's in-band
+       noise, so sndr_h reads about 1.3 dB high.
+     - medium
+     - 16 x 16384 clocks, sinc^3 decimation by 16 and a 16384-point
+       Blackman-Harris FFT of the decimated stream, with +-4 signal bins.
+     - ``tests/test_fc_spectrum.py``, with tones on and off a bin in both
+       modes
+   * - M5
+     - A model with linear integrators stays bounded at any input and
+       shows no overload.
+     - medium
+     - Each OTA's gain against output voltage and its output limits come
+       from a DC sweep at the corner and mode, and the model clips there.
+     - ``tests/test_model.py`` (clipping and recovery); the level sweep of
+       the model bench; the overload run of ``make sweeps`` is pending
+       (key ``overload``)

@@ -33,6 +33,11 @@ CLOCKS = POINTS * DECIMATION + SPARE_CLOCKS
 LEVEL_DBFS = -6.0
 NOISE_SEED = 1
 
+# The circuit noise is the mean error power of these seeds less that of the
+# run without noise. Noise dithers the quantization error, which a single
+# run leaves tonal, so one seed alone scattered the figure by about 0.3 dB.
+NOISE_SEEDS = (1, 2, 3, 4)
+
 # level sweep for the dynamic range, mode H, with the -6 dBFS run added
 SWEEP_DBFS = (-100.0, -80.0, -60.0, -40.0, -20.0, -10.0, -3.0, -1.0, -0.5, 0.0)
 
@@ -72,10 +77,10 @@ def run_model(params_path, codes_path, clocks, noise, seed=NOISE_SEED, amplitude
         raise BenchError(f"model codes: {error}") from error
 
 
-def tone_run(folder, params_path, params, mode, level_dbfs, noise, tag):
+def tone_run(folder, params_path, params, mode, level_dbfs, noise, tag, seed=NOISE_SEED):
     """Spectrum figures of one tone run."""
     settings = MODES[mode]
-    codes = run_model(params_path, os.path.join(folder, f"codes_{tag}.txt"), CLOCKS, noise,
+    codes = run_model(params_path, os.path.join(folder, f"codes_{tag}.txt"), CLOCKS, noise, seed=seed,
                       amplitude_dbfs=level_dbfs, freq_hz=settings["tone_hz"])
     try:
         return spectrum.spectrum_figures(codes, params["fs_hz"], settings["tone_hz"], settings["band_hz"],
@@ -107,7 +112,10 @@ def characterise(folder, mode):
 def noise_figures(folder, mode, params_path, params, noisy):
     """Model's in-band circuit noise against the .noise-based estimate over the same band."""
     clean = tone_run(folder, params_path, params, mode, LEVEL_DBFS, False, f"{mode}_clean")
-    measured = (noisy["error_power_fs2"] - clean["error_power_fs2"]) * params["vref_v"] ** 2
+    powers = [noisy["error_power_fs2"]] + [
+        tone_run(folder, params_path, params, mode, LEVEL_DBFS, True, f"{mode}_m6_seed{seed}", seed)["error_power_fs2"]
+        for seed in NOISE_SEEDS if seed != NOISE_SEED]
+    measured = (np.mean(powers) - clean["error_power_fs2"]) * params["vref_v"] ** 2
     table = os.path.join(folder, f"ota1_noise_{mode}.txt")
     estimate = mp.noise_estimate_v2(params, table, noisy["band_low_hz"], noisy["band_high_hz"])
     if estimate <= 0:

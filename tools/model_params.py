@@ -35,9 +35,10 @@ CLOCK_HZ = {"h": 2.048e6, "l": 128e3}
 COLLAPSE_GAIN = 10.0
 GAIN_LEVELS = 9
 
-# The flicker term is fitted over the signal band down to 1/800 of its edge
-# (10 Hz in mode H).
-FLICKER_SPAN = 800.0
+# The flicker term is fitted over the band of the SNDR figures, from the
+# first bin above the window's DC lobe to the band edge (bins 4 to 1024 of
+# the decimated FFT: 31.25 Hz in mode H, 1.95 Hz in mode L).
+FLICKER_SPAN = 256.0
 
 # the devices that the kit's models need, loaded as signoff's start-up file does
 OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
