@@ -90,3 +90,30 @@ def test_noise_free_run_has_no_circuit_noise(tmp_path):
     clean = measure(tmp_path, params, "h", False, "a")
     again = measure(tmp_path, params, "h", False, "b")
     assert clean["error_power_fs2"] == again["error_power_fs2"]
+
+
+# ==============================================================================
+# Bench helpers
+# ==============================================================================
+
+def test_e1_weight_of_the_ideal_set_and_of_a_missing_unit():
+    import model_params
+    params = model_params.read_params(os.path.join(CASES, "model_ideal_h.txt"))
+    assert model_bench.e1_weight(params) == pytest.approx(1.0, abs=1e-12)
+    params["s2_kv"] *= 0.875
+    assert model_bench.e1_weight(params) == pytest.approx(0.875, abs=1e-12)
+    params["s2_kf_v"] = -params["s2_kf_v"]
+    assert model_bench.e1_weight(params) == pytest.approx(-0.875, abs=1e-12)
+
+
+def test_missing_model_fails(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.run_model(os.path.join(CASES, "model_ideal_h.txt"), str(tmp_path / "codes.txt"), 100,
+                              False, input_dc=0.1, program=str(tmp_path / "no_model"))
+
+
+def test_model_error_is_reported(tmp_path):
+    bad = tmp_path / "params.txt"
+    bad.write_text("fs_hz = 2.048e6\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.run_model(str(bad), str(tmp_path / "codes.txt"), 100, False, input_dc=0.1, program=MODEL)

@@ -127,11 +127,13 @@ command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 | OpenROAD and OpenROAD-flow-scripts | 26Q2, under `$FLOW_HOME` | place and route of the logic |
 | KLayout | 0.30.8, with its Python module | the layout script and DRC |
 | Magic and Netgen | 8.3.629 and 1.5.321 | extraction and LVS, through `signoff` |
+| Verilator | 5.046 | the real-number model |
 | Python | 3.11 with NumPy and pytest | measurement scripts and their tests |
 
 | Command | What it does |
 |---|---|
-| `make run` | The main job: the whole modulator on transistors in mode H, DC +0.3 FS at the typical corner, with fc_cancel in the loop. It prints the triangle-weighted mean of the 256 codes, the plain mean beside it, and the power. |
+| `make run` | The main job, from a fresh clone too: it builds the layout, its extraction and both models, then runs the whole modulator on transistors in mode H, DC +0.3 FS at the typical corner, with fc_cancel in the loop. It prints the triangle-weighted mean of the 256 codes, the plain mean beside it, the power, and the noise-free model's mean and per-clock coefficients against the transistors. |
+| `make model` | Builds the real-number model with Verilator (`build/model/fc_model`) and Icarus (`build/model/fc_model.vvp`). `make all` runs it too. |
 | `make layout` | Draws the first integrator into `build/layout` (fc_integrator1, fc_ota1 and fc_sc1). `make all` runs it too, because sign-off reads these GDS files. |
 | `make test` | The project's own tests: the measurement code against known records. CI runs it. |
 | `make signoff` | `signoff run` on each configuration in `signoff/`. |
@@ -152,7 +154,8 @@ every configuration.
 | `ip/` | One SPICE subcircuit per block; `fc_integrator1`, `fc_integrator2` and `fc_modulator` are wiring levels |
 | `layout/` | The klayout.db script that draws the first integrator, and the script of its picture in `doc/` |
 | `rtl/` | The cancellation logic |
-| `benches/` | ngspice decks, one per figure group, and the d_cosim wrapper of the logic |
+| `model/` | The real-number SystemVerilog model, one block a file (`doc/model.rst`) |
+| `benches/` | ngspice decks, one per figure group, the d_cosim wrapper of the logic, and in `benches/model/` the block runs that parameterise the model |
 | `tools/` | Measurement scripts that benches call after ngspice |
 | `tests/` | Tests of the measurement scripts (pytest) and of the logic (Icarus) |
 | `flow/` | The OpenROAD flow set-up of the logic |
