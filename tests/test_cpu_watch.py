@@ -122,3 +122,12 @@ def test_fault_runs_inside_the_project_are_apart(tmp_path):
         ("/p/build/signoff/a/spec/sw_ron/tt", 3.0),
         ("/p/build/signoff/a/faults/slip/run/spec/sw_ron/tt", 9.0),
     ]) == [("sw_ron", "tt", 3.0), ("sw_ron (fault copy)", "tt", 9.0)]
+
+
+def test_block_runs_count_to_their_bench(tmp_path):
+    runs = read_runs(tmp_path, [("/p/build/signoff/a/spec/model/tt/blocks_h", 50.0),
+                                ("/p/build/signoff/a/spec/model/tt_sample_3/blocks_h", 40.0),
+                                ("/p/build/signoff/a/spec/mod_h/ss_hot/blocks_h", 30.0)])
+    assert runs == [("mod_h", "ss_hot", 30.0), ("model", "tt", 50.0), ("model", "tt_sample_3", 40.0)]
+    with pytest.raises(ValueError):
+        read_runs(tmp_path, [("/p/build/signoff/a/spec/model/tt/scratch", 50.0)])

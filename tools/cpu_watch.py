@@ -20,8 +20,9 @@ import time
 TICKS = os.sysconf("SC_CLK_TCK")
 FIELDS = ["pid", "start", "cwd", "cpu_s"]
 
-# signoff runs each bench at each corner and sample in .../spec/BENCH/RUN
-RUN_FOLDER = re.compile(r"/spec/([^/]+)/([^/]+)/?$")
+# signoff runs each bench at each corner and sample in .../spec/BENCH/RUN,
+# and the model's block runs go one folder deeper, in RUN/blocks_h or blocks_l
+RUN_FOLDER = re.compile(r"/spec/([^/]+)/([^/]+)(?:/blocks_[hl])?/?$")
 FAULT_COPY = " (fault copy)"
 OTHER = " (other run on the machine)"
 

@@ -132,7 +132,7 @@ command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 
 | Command | What it does |
 |---|---|
-| `make run` | The main job, from a fresh clone too: it builds the layout, its extraction and both models, then runs the whole modulator on transistors in mode H, DC +0.3 FS at the typical corner, with fc_cancel in the loop. It prints the triangle-weighted mean of the 256 codes, the plain mean beside it, the power, and the noise-free model's mean and per-clock coefficients against the transistors. |
+| `make run` | The main job, from a fresh clone too: it builds the layout, its extraction, the co-simulation model of the logic and the real-number model, then runs the whole modulator on transistors in mode H, DC +0.3 FS at the typical corner, with fc_cancel in the loop. It prints the triangle-weighted mean of the 256 codes, the plain mean beside it, the power, and the noise-free model's mean and per-clock coefficients against the transistors. |
 | `make model` | Builds the real-number model with Verilator (`build/model/fc_model`) and Icarus (`build/model/fc_model.vvp`). `make all` runs it too. |
 | `make layout` | Draws the first integrator into `build/layout` (fc_integrator1, fc_ota1 and fc_sc1). `make all` runs it too, because sign-off reads these GDS files. |
 | `make test` | The project's own tests: the measurement code against known records. CI runs it. |
@@ -141,10 +141,13 @@ command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 | `make mode_change` | The whole modulator through mode H, mode L and mode H again, with 64 reset clocks after each change, outside CI. |
 | `sh flow/run_flow.sh` | fc_cancel through the stock OpenROAD flow, printing slack and route violations. |
 
-`make run` takes about 12 CPU minutes (section 5).
+`make run` took 15.3 CPU minutes and 15.4 minutes in a fresh clone of commit
+e678b0e with an empty HOME, building included (`/usr/bin/time`), and printed
+the DC figures, the power and the agreement rows at tt.
 
-CI (`.ci/run`) installs what it uses, builds the co-simulation model of the
-logic, runs `make test`, prints `signoff/pending` and runs `signoff run` on
+CI (`.ci/run`) installs what it uses, builds the layout, its extraction, the
+co-simulation model of the logic and the real-number model (`make all`),
+runs `make test`, prints `signoff/pending` and runs `signoff run` on
 every configuration.
 
 ## 4. Layout of the repository
