@@ -366,6 +366,18 @@ def test_netlist_capacitors(tmp_path):
     assert values["ci1_f"] == pytest.approx(4 * values["cs1_f"], rel=1e-9)
 
 
+def test_netlist_capacitors_average_unequal_halves(tmp_path):
+    sc2 = open(os.path.join(HERE, "..", "ip", "fc_sc2.spice")).read()
+    dropped = "XCVP4  TOPP BVP cap_cmim w=8.11u l=8.11u            $ unit\n"
+    assert dropped in sc2
+    text = open(os.path.join(HERE, "..", "ip", "fc_sc1.spice")).read() + sc2.replace(dropped, "")
+    (tmp_path / "cells.spice").write_text(text)
+    values = mp.netlist_capacitors(tmp_path / "cells.spice")
+    unit = 1.5e-15 * 8.11 ** 2 + 40e-18 * 4 * 8.11
+    assert values["c2v_f"] == pytest.approx(3.5 * unit, rel=1e-9)
+    assert values["c2y_f"] == pytest.approx(unit, rel=1e-9)
+
+
 def test_netlist_capacitors_missing_cell(tmp_path):
     (tmp_path / "cells.spice").write_text(open(os.path.join(HERE, "..", "ip", "fc_sc1.spice")).read())
     with pytest.raises(mp.ParamsError):

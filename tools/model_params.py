@@ -466,14 +466,19 @@ def netlist_capacitors(netlist):
         text = Path(netlist).read_text()
     except OSError as error:
         raise ParamsError(f"cannot read {netlist}: {error}") from error
+    # The mean of the two halves sets the differential kT/C. Halves that
+    # differ are a circuit to model, not a netlist to refuse: the transient
+    # fit carries what they do to the weights.
     values = {}
     try:
         sc1 = subcircuit(text, "fc_sc1", netlist)
-        values["cs1_f"] = noise_post.capacitors_on(sc1, f"{netlist} (fc_sc1)", noise_post.SAMPLING_PLATES)
-        values["ci1_f"] = noise_post.capacitors_on(sc1, f"{netlist} (fc_sc1)", noise_post.INTEGRATING_PLATES)
         sc2 = subcircuit(text, "fc_sc2", netlist)
-        for name, plates in SC2_PLATES.items():
-            values[name] = noise_post.capacitors_on(sc2, f"{netlist} (fc_sc2)", plates)
+        plates = [("cs1_f", sc1, "fc_sc1", noise_post.SAMPLING_PLATES),
+                  ("ci1_f", sc1, "fc_sc1", noise_post.INTEGRATING_PLATES)]
+        plates += [(name, sc2, "fc_sc2", pair) for name, pair in SC2_PLATES.items()]
+        for name, body, cell, pair in plates:
+            halves = noise_post.half_capacitors(body, f"{netlist} ({cell})", pair)
+            values[name] = sum(halves) / len(halves)
     except noise_post.PostError as error:
         raise ParamsError(str(error)) from error
     return values

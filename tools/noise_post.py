@@ -112,11 +112,19 @@ INTEGRATING_PLATES = ({"sumn", "outp"}, {"sump", "outn"})
 
 
 def capacitors_on(text, where, plates):
-    """Total cap_cmim capacitance of each half, found by the nets of its plates.
+    """Total cap_cmim capacitance of one half, found by the nets of its plates.
 
     An extracted fc_sc1 renumbers its devices but keeps the schematic's net
     names, so the nets and not the instance names tell Cs1 from Ci1.
     """
+    totals = half_capacitors(text, where, plates)
+    if abs(totals[0] - totals[1]) > 1e-6 * max(totals):
+        raise PostError(f"{where}: the halves differ, {totals[0] * 1e15:.1f} fF against {totals[1] * 1e15:.1f} fF")
+    return totals[0]
+
+
+def half_capacitors(text, where, plates):
+    """Total cap_cmim capacitance of each half, in the order of plates."""
     totals = []
     for pair in plates:
         total, count = 0.0, 0
@@ -128,9 +136,7 @@ def capacitors_on(text, where, plates):
         if count == 0:
             raise PostError(f"{where}: no cap_cmim between {' and '.join(sorted(pair)).upper()}")
         totals.append(total)
-    if abs(totals[0] - totals[1]) > 1e-6 * max(totals):
-        raise PostError(f"{where}: the halves differ, {totals[0] * 1e15:.1f} fF against {totals[1] * 1e15:.1f} fF")
-    return totals[0]
+    return totals
 
 
 def network_capacitors(folder):
