@@ -117,3 +117,8 @@ def test_model_error_is_reported(tmp_path):
     bad.write_text("fs_hz = 2.048e6\n")
     with pytest.raises(model_bench.BenchError):
         model_bench.run_model(str(bad), str(tmp_path / "codes.txt"), 100, False, input_dc=0.1, program=MODEL)
+
+
+def test_figure_that_is_not_finite_is_printed_as_nan():
+    lines = model_bench.format_figures({"sndr_h_db": 80.123456, "noise_h_diff_db": math.nan})
+    assert lines == ["sndr_h_db = 80.1235", "noise_h_diff_db = nan"]

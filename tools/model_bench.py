@@ -121,7 +121,13 @@ def noise_figures(folder, mode, params_path, params, noisy):
     if estimate <= 0:
         raise BenchError(f"the noise estimate of mode {mode.upper()} is not positive")
     if measured <= 0:
-        raise BenchError(f"mode {mode.upper()}: the run with noise has no more in-band error than the run without")
+        # Where another error swamps the circuit noise (a planted ratio fault
+        # leaks E1 far above it) the difference is not resolved. Its figures
+        # are printed as nan, which fails their rows, and the SNDR figures of
+        # the same runs stand.
+        print(f"model_bench: mode {mode.upper()}: the runs with noise have no more in-band error "
+              "than the run without, so the circuit noise is not resolved", file=sys.stderr)
+        measured = math.nan
     return {
         f"sndr_{mode}_clean_db": clean["sndr_db"],
         f"circuit_noise_{mode}_uv": 1e6 * math.sqrt(measured),
@@ -164,14 +170,23 @@ def measure(folder, sample):
     return figures
 
 
+def format_figures(figures):
+    """name = value lines; a figure that is not finite is printed as nan, which fails its row."""
+    lines = []
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"model_bench: {name} is not finite", file=sys.stderr)
+            lines.append(f"{name} = nan")
+        else:
+            lines.append(f"{name} = {value:.6g}")
+    return lines
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     sample = bool(os.environ.get("SIGNOFF_SEED", ""))
     try:
-        figures = measure(folder, sample)
-        lines = [f"{name} = {value:.6g}" for name, value in figures.items() if np.isfinite(value)]
-        if len(lines) != len(figures):
-            raise BenchError("a figure is not finite")
+        lines = format_figures(measure(folder, sample))
     except (BenchError, mp.ParamsError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
