@@ -37,15 +37,16 @@ sg13_lv MOS, cap_cmim and rppd; the logic is SystemVerilog.
 
 The table below gives the main figures. Every figure comes from the `signoff
 run` of both configurations inside one `.ci/run` on a clean clone of commit
-40c2ef7, with an empty HOME, on an 8-core machine. The first integrator is
+ae86115, with an empty HOME, on an 8-core machine. The first integrator is
 drawn (`doc/integrator1_layout.rst`): every bench that holds OTA1 or the
 first integrator's switched-capacitor network simulates them from Magic's
 extraction of the layout with parallel fingers merged (`make extract`).
 Those figures are marked "extracted" below. Every other block is simulated
 from its hand-written SPICE netlist with junction areas and estimated wire
 loads. The logic figures come from Icarus and from the stock OpenROAD flow
-in the same run. The model and the datasheet are not built yet, so every row
-that needs them stands in `signoff/pending`.
+in the same run. The rows marked "model" come from the real-number model
+(`doc/model.rst`), whose parameters come from block runs of the same netlists
+at the same corner and sample. The datasheet is not written yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -72,6 +73,21 @@ that needs them stands in `signoff/pending`.
 | Comparator decision for 1 mV (`comparator.t_decide_ns`, own row) | <= 5 ns | 0.88 | 1.37 | 1.37 | 0.62 |
 | Reference select after P2D (`dacdrive.delay_ns`, own row) | <= 2 ns | 0.32 | 0.48 | 0.49 | 0.23 |
 | Largest mid-rail switch resistance (`sw_ron.ron_max_ohm`, own row) | <= 1000 ohm | 277 | 906 | 764 | 144 |
+| SNDR, mode H, -6 dBFS at 1 kHz (`model.sndr_h_db`, model) | >= 78 dB | 82.72 | 83.58 | 82.59 | 83.15 |
+| SNDR, mode L, -6 dBFS at 100 Hz (`model.sndr_l_db`, model) | >= 78 dB | 81.60 | 82.26 | 81.60 | 81.73 |
+| SNDR, mode H, stretch row (`sndr_h_stretch`, model) | >= 84 dB | 82.72 | 83.58 | 82.59 | 83.15 |
+| Dynamic range, mode H, stretch row (`model.dr_h_db`, model) | >= 86 dB | 87.75 | 89.30 | 88.59 | 86.58 |
+| SNDR at 0 dBFS, mode H (`model.sndr_h_0dbfs_db`, model) | | 88.38 | 89.37 | 88.34 | 86.88 |
+| Model's in-band circuit noise, mode H (`model.circuit_noise_h_uv`, model) | | 12.52 | 11.91 | 13.00 | 11.41 |
+| Its .noise-based estimate at the corner (`model.noise_estimate_h_uv`) | | 11.92 | 11.11 | 12.90 | 11.30 |
+| Model against estimate, mode H (`model.noise_h_diff_db`, own row) | +-1 dB | +0.43 | +0.60 | +0.07 | +0.08 |
+| Model against estimate, mode L (`model.noise_l_diff_db`, own row) | +-1 dB | -0.25 | +0.04 | +0.24 | -0.55 |
+| E1 weight c_v from the block runs (`model.c_v`) | | 0.9931 | 0.9982 | 0.9979 | 0.9895 |
+| Noise-free model against transistors, triangle-weighted mean (`mod_h.agree_pct`, model and extracted) | <= 1.5 % | 0.012 | 0.012 | 0.012 | 0.024 |
+| Stage-1 DAC step kd, model against transistors (`mod_h.kd_dev_pct`, own row) | <= 0.5 % | 0.046 | 0.211 | 0.073 | 0.084 |
+| Stage-2 V1 weight kv, model against transistors (`mod_h.kv_dev_pct`, own row) | <= 0.5 % | 0.123 | 0.147 | 0.051 | 0.315 |
+| Stage-2 Y1 weight ky, model against transistors (`mod_h.ky_dev_pct`, own row) | <= 0.5 % | 0.019 | 0.005 | 0.005 | 0.051 |
+| Stage-2 Y2 weight kf, model against transistors (`mod_h.kf_dev_pct`, own row) | <= 0.5 % | 0.002 | 0.044 | 0.043 | 0.059 |
 
 The noise row fixes its temperature at 70 C, so ss_cold and ss_hot, which
 differ only in temperature, read the same. Mode L runs on transistors at tt
@@ -90,15 +106,26 @@ The mismatch rows run fixed-seed samples at tt:
 | Stage-2 Y1 weight over its Y2 weight less one (`sc2_ratio.eps_pct`, own row) | +-0.5 % | 20 | -0.39 to +0.41 % |
 | Comparator offset (`comparator_offset.offset_mv`, own row) | <= 30 mV | 30 | 14.3 mV |
 
+The model's mismatch row runs eight samples at tt, each with its own block
+runs. The SNDR in mode H at -6 dBFS (`sndr_h_mismatch`, limit 78 dB) lies
+between 82.76 and 83.26 dB, the E1 weight c_v between 0.9927 and 0.9945,
+and stage 1's comparator offset between -7.05 and +5.88 mV.
+
 `signoff/integrator1.toml` signs off the drawn first integrator alone: zero
 DRC errors, an LVS match, and its extracted settling error of 0.00012,
 0.0011 and 0.00028 % at tt, ss_hot and ff_cold (limit 0.1 %), with the
 verdict SIGNOFF PASS. Its planted layout fault (`ci1_unit_swapped`, a Ci1
 unit wired to the wrong node) is caught by LVS, and the planted circuit
-fault of `signoff/firstcascade.toml` (`sc2_switch_min_length`, a stage-2
-mid-rail switch at minimum length) by `switch_ron`. The verdict of
-`signoff/firstcascade.toml` is SIGNOFF OPEN: every row it runs is met, and
-the four rows that need the model stand in `signoff/pending`.
+faults of `signoff/firstcascade.toml` by their rows: `sc2_switch_min_length`
+(a stage-2 mid-rail switch at minimum length) by `switch_ron`, and
+`c2v_unit_missing` (one of the four C2v units of stage 2's P half left out)
+by `sndr_h_typical`, at which the model read 67.8 dB with c_v = 0.759. The
+last line of `signoff run` on `signoff/firstcascade.toml` is SIGNOFF PASS:
+every row it runs is met at every corner. The specification is not yet
+complete, though: the planted logic fault, the datasheet and the model's
+overload and sweep runs stand in `signoff/pending` under keys that signoff
+does not judge, with the stretch row that the model misses and two listed
+misses of the project's own tests.
 
 | Logic row | Limit | Figure |
 |---|---|---|
@@ -168,37 +195,47 @@ every configuration.
 ## 5. CPU time
 
 The table below gives the CPU minutes of each bench's ngspice runs, summed
-over its corners or samples, in the `.ci/run` of commit 40c2ef7 that section
+over its corners or samples, in the `.ci/run` of commit ae86115 that section
 2 quotes, on an 8-core machine with nothing else running. They were read
 from each ngspice process's CPU time while it ran, sampled every second
 (`tools/cpu_watch.py`), so a run shorter than that reads low or not at all.
+The model's block runs are counted to the bench that runs them: `model`,
+and `mod_h`, whose post script runs them once a corner for the agreement
+rows.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| mod_h | tt, ss_cold, ss_hot, ff_cold | 49.2 |
-| int1_settle | four corners, and three in `integrator1.toml` | 14.2 |
-| mod_l | tt | 13.3 |
-| startup | four corners | 9.3 |
-| sc2_ratio | 20 samples at tt | 7.0 |
-| comparator_offset | 30 samples at tt | 5.7 |
-| ota1_offset | 30 samples at tt | 3.1 |
-| cancel_cosim | tt | 1.3 |
-| comparator, clockgen, dacdrive | four corners each | 1.5 |
-| ota1_ac, ota2_ac, noise_h, sw_ron | four corners each (ota1_ac also in mode L), and sw_ron in the planted fault | 0.4 |
-| all ngspice runs | 127 | 105.1 |
+| mod_h | tt, ss_cold, ss_hot, ff_cold, each with its block runs for the model | 62.9 |
+| int1_settle | four corners, and three in `integrator1.toml` | 18.3 |
+| mod_l | tt | 17.2 |
+| model | four corners and eight samples at tt | 11.2 |
+| startup | four corners | 10.2 |
+| sc2_ratio | 20 samples at tt | 7.6 |
+| comparator_offset | 30 samples at tt | 5.8 |
+| ota1_offset | 30 samples at tt | 3.6 |
+| cancel_cosim | tt | 1.6 |
+| model, planted C2v fault | tt | 0.9 |
+| comparator, clockgen, dacdrive | four corners each | 1.7 |
+| ota1_ac, ota2_ac, noise_h, sw_ron | four corners each (ota1_ac also in mode L), and sw_ron in its planted fault | 0.6 |
+| all ngspice runs | 251 | 141.5 |
 
-The whole `.ci/run` took 30.3 minutes and 108.5 CPU minutes (user and
+The block runs of one corner or sample in mode H take about 50 CPU seconds,
+40 of them in the ten-clock transient of both integrators, and mode L adds
+about 10. The model itself (Verilator) takes under one CPU second for the
+262144 clocks of one SNDR figure, and the model bench runs 20 of them at a
+corner.
+
+The whole `.ci/run` took 40.8 minutes and 149.1 CPU minutes (user and
 system time of the script and its children, from `/usr/bin/time`), inside
 the 150 CPU minutes that let it pass on a 2-core machine within CI's 120
-minutes. The CPU time of the same work is not steady on this machine: three
-runs of commits 883acd1, eed7a80 and 6231859, whose benches are the same,
-took 129.5, 156.8 and 146.7 CPU minutes. A rise of 21 %, as from the first
-of those runs to the second, would bring this run to 131 CPU minutes. One
-mode H run now costs about 12 CPU minutes for 322 clocks. The whole-modulator and startup benches
-run trapezoidal integration at reltol=1e-3, with breakpoints 0.5 ns apart
-through the phase switching after every CLK edge and 10 ns apart through
-the supply ramp, and the mismatch benches leave gmin stepping out of their
-operating points (firstcascade failures, 2.11, 2.15 and 2.16). Before that,
-with gear integration, the ngspice runs took 126.0 CPU minutes in the run of
-883acd1 and 140.2 in a run of e7c812c, and at reltol=1e-4 one mode H run
-took about 29 CPU minutes.
+minutes, but by less than 1 %. The CPU time of the same work is not steady
+on this machine. The run before it, of commit 5190591, whose benches
+differed only in the handling of the planted C2v fault, took 154.9 CPU
+minutes, and the same benches without the model took 108.5 CPU minutes in
+the run of commit 40c2ef7 and 124.6 in another run of commit 3ba268b. One
+mode H run of the whole modulator now costs 12 to 16 CPU minutes for 322
+clocks. The whole-modulator and startup benches run trapezoidal integration
+at reltol=1e-3, with breakpoints 0.5 ns apart through the phase switching
+after every CLK edge and 10 ns apart through the supply ramp, and the
+mismatch benches leave gmin stepping out of their operating points
+(firstcascade failures, 2.11, 2.15 and 2.16).
