@@ -64,7 +64,8 @@ because its part is not built yet.
        both integrators' per-clock steps and prints the interstage gain and
        the E1 weight with their signs.
      - ``spec:interstage_gain``, ``spec:e1_match`` (bench ``mod_h``);
-       the model's fitted coefficients are pending (key ``model``)
+       the model takes its coefficients from a transient of both
+       integrators, and ``spec:agree_kv`` holds them to the transistors
    * - R5
      - With the folding PMOS and the NMOS sinks, OTA1's white noise is about
        twice the input pair's, so the in-band total is 14 uV and the 84 dB
@@ -72,14 +73,16 @@ because its part is not built yet.
      - medium
      - The noise budget takes the factor of 2. The stretch row is expected
        0.4 dB short, and Cs1 = 4 pF is the step once measured noise confirms.
-     - ``spec:noise_h``; stretch row ``sndr_h_stretch`` (model, pending)
+     - ``spec:noise_h``; stretch row ``sndr_h_stretch``, which the model
+       misses by 0.4 to 1.4 dB (README section 2)
    * - R6
      - With 30 mV comparator offsets E1 reaches 1.2, and with Ci2 = 400 fF
        stage 2 leaves its swing at -6 dBFS.
      - medium
      - Ci2 is 500 fF (a2 = 0.2), keeping c = 1. The largest stable input is
        about -0.5 dBFS.
-     - ``spec:sndr_h_mismatch`` and an overload run (model, pending)
+     - ``spec:sndr_h_mismatch`` (bench ``model``); the overload run of
+       the model is pending (key ``overload``)
    * - R7
      - Released after 16 clocks, the switched-capacitor CMFB still leaves
        about 110 mV of common-mode error, and a mode change does the same.
