@@ -124,8 +124,9 @@ last line of `signoff run` on `signoff/firstcascade.toml` is SIGNOFF PASS:
 every row it runs is met at every corner. The specification is not yet
 complete, though: the planted logic fault, the datasheet and the model's
 overload and sweep runs stand in `signoff/pending` under keys that signoff
-does not judge, with the stretch row that the model misses and two listed
-misses of the project's own tests.
+does not judge, with the stretch row that the model misses, two listed
+misses of the project's own tests, and the CPU budget of the CI run, which
+is held without margin (section 5).
 
 | Logic row | Limit | Figure |
 |---|---|---|
