@@ -430,14 +430,9 @@ def test_deck_text_mode_l():
     assert ".param modeh = 1" in mp.deck_text("slew", "h", "/kit/header.spice", "/run/cells.spice")
 
 
-def test_osdi_folder(tmp_path):
-    models = tmp_path / "nokit" / "ngspice" / "models"
-    models.mkdir(parents=True)
-    (tmp_path / "nokit" / "ngspice" / "osdi").mkdir()
-    (tmp_path / "header.spice").write_text(f"* tt\n.lib {models}/cornerMOSlv.lib mos_tt\n.temp 27\n")
-    assert mp.osdi_folder(tmp_path / "header.spice") == tmp_path / "nokit" / "ngspice" / "osdi"
-    (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.2\n")
-    with pytest.raises(mp.ParamsError):
-        mp.osdi_folder(tmp_path / "header.spice")
-    with pytest.raises(mp.ParamsError):
-        mp.write_spiceinit(tmp_path, tmp_path / "header.spice")
+def test_characterise_without_start_up_file(tmp_path):
+    environment = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "x", "SIGNOFF_TEMP": "27"}
+    with pytest.raises(mp.ParamsError, match="SPICE_USERINIT_DIR"):
+        mp.characterise("h", tmp_path, environment)
+    with pytest.raises(mp.ParamsError, match="spiceinit"):
+        mp.characterise("h", tmp_path, environment | {"SPICE_USERINIT_DIR": str(tmp_path)})

@@ -40,8 +40,6 @@ GAIN_LEVELS = 9
 # the decimated FFT: 31.25 Hz in mode H, 1.95 Hz in mode L).
 FLICKER_SPAN = 256.0
 
-# the devices that the kit's models need, loaded as signoff's start-up file does
-OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 NAMES = (
     ["fs_hz", "temp_c", "vref_v", "p2_width_s",
@@ -121,27 +119,6 @@ def read_params(path):
 # Deck runs
 # ==============================================================================
 
-def osdi_folder(header):
-    """The kit's OSDI folder, beside the models folder that the header names."""
-    for line in Path(header).read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() in (".lib", ".include"):
-            models = Path(words[1].strip("'\"")).parent
-            if models.name == "models" and (models.parent / "osdi").is_dir():
-                return models.parent / "osdi"
-    raise ParamsError(f"{header} names no model file beside an osdi folder")
-
-
-def write_spiceinit(folder, header):
-    osdi = osdi_folder(header)
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    for name in OSDI_FILES:
-        if not (osdi / name).exists():
-            raise ParamsError(f"{osdi / name} does not exist")
-        lines.append(f"osdi {osdi / name}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def deck_text(name, mode, header, netlist):
     text = (DECKS / f"{name}.sp").read_text()
     text = text.replace("$SIGNOFF_HEADER", str(header)).replace("$SIGNOFF_NETLIST", str(netlist))
@@ -162,7 +139,7 @@ def run_deck(name, folder, mode, environment, outputs):
         (folder / output).unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                                 stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -580,9 +557,13 @@ def characterise(mode, folder, environment=None):
     if mode not in CLOCK_HZ:
         raise ParamsError(f"mode {mode!r} is neither h nor l")
     environment = dict(os.environ if environment is None else environment)
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+    # SPICE_USERINIT_DIR holds signoff's start-up file (one thread, the
+    # kit's OSDI models), which ngspice reads where the run folder has none.
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SPICE_USERINIT_DIR"):
         if not environment.get(name):
             raise ParamsError(f"{name} is not set")
+    if not (Path(environment["SPICE_USERINIT_DIR"]) / ".spiceinit").is_file():
+        raise ParamsError(f"{environment['SPICE_USERINIT_DIR']} holds no .spiceinit")
     try:
         temperature = float(environment["SIGNOFF_TEMP"])
     except ValueError as error:
@@ -591,7 +572,7 @@ def characterise(mode, folder, environment=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cpu.txt").write_text("")
-    write_spiceinit(folder, environment["SIGNOFF_HEADER"])
+    (folder / ".spiceinit").unlink(missing_ok=True)
     log = []
 
     params = {"fs_hz": CLOCK_HZ[mode], "temp_c": temperature, "vref_v": VREF}
