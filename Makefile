@@ -19,7 +19,7 @@ CROSSED := clockgen comparator dacdrive ota1_ac ota2_ac int1_settle startup \
            sw_ron noise_h sc2_ratio ota1_offset
 CORNERS := x_ss_cold,x_ff_hot,x_ss_bcs,x_ff_wcs
 
-.PHONY: all cosim model layout extract run test signoff crossings mode_change clean
+.PHONY: all cosim model layout extract run test signoff crossings mode_change datasheet picture clean
 
 all: cosim model layout extract
 
@@ -110,6 +110,17 @@ crossings: cosim
 mode_change: cosim
 	$(SIGNOFF) sim signoff/mode_change/mode_change.toml mode_change --corner tt \
 		--out build/mode_change
+
+# The performance tables of the datasheet are written from the last sign-off
+# run of both configurations, which RUN names, e.g.
+#   make datasheet RUN="clean-clone CI run of 0123abc"
+datasheet:
+	@test -n "$(RUN)" || { echo "name the sign-off run: make datasheet RUN=..."; exit 1; }
+	$(PYTHON) tools/datasheet_tables.py --firstcascade build/signoff/firstcascade \
+		--integrator1 build/signoff/integrator1 --run "$(RUN)" --out doc/datasheet_tables.rst
+
+picture: $(LAYOUT)
+	klayout -zz -r layout/layout_png.py
 
 clean:
 	rm -rf build spec
