@@ -19,7 +19,7 @@ CROSSED := clockgen comparator dacdrive ota1_ac ota2_ac int1_settle startup \
            sw_ron noise_h sc2_ratio ota1_offset
 CORNERS := x_ss_cold,x_ff_hot,x_ss_bcs,x_ff_wcs
 
-.PHONY: all cosim model layout extract run test signoff crossings mode_change datasheet picture clean
+.PHONY: all cosim model layout extract run test signoff crossings mode_change sweeps datasheet picture clean
 
 all: cosim model layout extract
 
@@ -110,6 +110,15 @@ crossings: cosim
 mode_change: cosim
 	$(SIGNOFF) sim signoff/mode_change/mode_change.toml mode_change --corner tt \
 		--out build/mode_change
+
+# Parameter files from the model bench at tt and ss_hot, then the model's
+# sweeps of doc/sweeps.rst. The mismatch samples are left out, because the
+# sweeps start from the corners' parameters.
+sweeps: model
+	$(SIGNOFF) sim signoff/firstcascade.toml model --corner tt,ss_hot --samples 0 -j 2 \
+		--out build/sweeps/sim
+	$(PYTHON) tools/model_sweeps.py --params tt=build/sweeps/sim/spec/model/tt \
+		--worst ss_hot=build/sweeps/sim/spec/model/ss_hot --work build/sweeps/runs --out doc
 
 # The performance tables of the datasheet are written from the last sign-off
 # run of both configurations, which RUN names, e.g.

@@ -56,7 +56,7 @@ class BenchError(Exception):
 # ==============================================================================
 
 def run_model(params_path, codes_path, clocks, noise, seed=NOISE_SEED, amplitude_dbfs=None,
-              freq_hz=None, input_dc=None, states_path=None, program=MODEL):
+              freq_hz=None, input_dc=None, states_path=None, program=MODEL, input_clocks=None):
     """Run the model once and return its code stream."""
     if not os.path.isfile(program):
         raise BenchError(f"{program} is missing; run make model")
@@ -68,6 +68,8 @@ def run_model(params_path, codes_path, clocks, noise, seed=NOISE_SEED, amplitude
         arguments += [f"+amplitude_dbfs={amplitude_dbfs:.6g}", f"+freq_hz={freq_hz:.12g}"]
     if states_path:
         arguments.append(f"+states={states_path}")
+    if input_clocks is not None:
+        arguments.append(f"+input_clocks={int(input_clocks)}")
     run = subprocess.run(arguments, capture_output=True, text=True)
     if run.returncode != 0:
         raise BenchError(f"the model failed ({run.returncode}): {(run.stderr or run.stdout).strip()[:400]}")
