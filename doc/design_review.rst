@@ -74,15 +74,17 @@ because its part is not built yet.
      - The noise budget takes the factor of 2. The stretch row is expected
        0.4 dB short, and Cs1 = 4 pF is the step once measured noise confirms.
      - ``spec:noise_h``; stretch row ``sndr_h_stretch``, which the model
-       misses by 0.4 to 1.4 dB (README section 2)
+       misses by 0.4 to 1.4 dB (firstcascade datasheet, section 8)
    * - R6
      - With 30 mV comparator offsets E1 reaches 1.2, and with Ci2 = 400 fF
        stage 2 leaves its swing at -6 dBFS.
      - medium
      - Ci2 is 500 fF (a2 = 0.2), keeping c = 1. The largest stable input is
        about -0.5 dBFS.
-     - ``spec:sndr_h_mismatch`` (bench ``model``); the overload run of
-       the model is pending (key ``overload``)
+     - ``spec:sndr_h_mismatch`` (bench ``model``); the overload runs of
+       ``make sweeps``, in which the model holds to 0 dBFS, and to 0 dBFS
+       with comparator 1 offset by 30 mV (firstcascade model sweeps,
+       section 5)
    * - R7
      - Released after 16 clocks, the switched-capacitor CMFB still leaves
        about 110 mV of common-mode error, and a mode change does the same.
@@ -280,5 +282,5 @@ finding with its repair and the test or run that covers it.
      - Each OTA's gain against output voltage and its output limits come
        from a DC sweep at the corner and mode, and the model clips there.
      - ``tests/test_model.py`` (clipping and recovery); the level sweep of
-       the model bench; the overload run of ``make sweeps`` is pending
-       (key ``overload``)
+       the model bench; the overload and recovery runs of ``make sweeps``
+       (firstcascade model sweeps, sections 5 and 6)

@@ -11,7 +11,14 @@ error E1, and the cancellation logic forms
 
 so that only the second-order-shaped error of stage 2 is left. Full scale is
 the differential reference, 0.6 V peak. The circuit is hand-written SPICE on
-sg13_lv MOS, cap_cmim and rppd; the logic is SystemVerilog.
+sg13_lv MOS, cap_cmim and rppd, the first integrator is drawn, and the
+logic is SystemVerilog. A real-number SystemVerilog model, parameterised
+from block simulations at each corner, gives the SNDR figures.
+
+The datasheet of both modes is `doc/datasheet.rst`: pins, operating
+conditions, timing and reset, the performance tables at every corner, and
+the curves (spectra, SNDR against level with the overload, and the sweeps
+of OTA1's gain and of the E1 weight).
 
 ## 1. Block diagram
 
@@ -114,19 +121,23 @@ and stage 1's comparator offset between -7.05 and +5.88 mV.
 `signoff/integrator1.toml` signs off the drawn first integrator alone: zero
 DRC errors, an LVS match, and its extracted settling error of 0.00012,
 0.0011 and 0.00028 % at tt, ss_hot and ff_cold (limit 0.1 %), with the
-verdict SIGNOFF PASS. Its planted layout fault (`ci1_unit_swapped`, a Ci1
-unit wired to the wrong node) is caught by LVS, and the planted circuit
-faults of `signoff/firstcascade.toml` by their rows: `sc2_switch_min_length`
-(a stage-2 mid-rail switch at minimum length) by `switch_ron`, and
-`c2v_unit_missing` (one of the four C2v units of stage 2's P half left out)
-by `sndr_h_typical`, at which the model read 67.8 dB with c_v = 0.759. The
-last line of `signoff run` on `signoff/firstcascade.toml` is SIGNOFF PASS:
-every row it runs is met at every corner. The specification is not yet
-complete, though: the planted logic fault, the datasheet and the model's
-overload and sweep runs stand in `signoff/pending` under keys that signoff
-does not judge, with the stretch row that the model misses, two listed
-misses of the project's own tests, and the CPU budget of the CI run, which
-is held without margin (section 5).
+verdict SIGNOFF PASS.
+
+Four planted faults, each a patch applied to a copy, are run by `signoff
+run` and must each fail their row:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `ci1_unit_swapped` (`integrator1.toml`) | a Ci1 unit of the layout wired to the wrong node | `lvs` |
+| `sc2_switch_min_length` | a stage-2 mid-rail switch drawn at minimum length | `spec:switch_ron` |
+| `c2v_unit_missing` | one of the four C2v units of stage 2's P half left out | `spec:sndr_h_typical`, the model reading 67.8 dB with c_v = 0.759 |
+| `cancel_y2_sign` | Y2[n-1] subtracted instead of added in `rtl/fc_cancel.sv` | `spec:logic_bench`, 2112 of 2114 checks failing |
+
+The last line of `signoff run` on both configurations is SIGNOFF PASS:
+every row is met at every corner. `signoff/pending` still holds, under keys
+that signoff does not judge, the stretch row that the model misses, two
+listed misses of the project's own tests, and the CPU budget of the CI run,
+which is held without margin (section 5).
 
 | Logic row | Limit | Figure |
 |---|---|---|
