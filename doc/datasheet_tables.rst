@@ -549,7 +549,105 @@ The clock, comparator, reference drive and logic figures below come from the fir
      - ≤ 0
      -
 
-5.8 First integrator, extracted layout
+5.8 Further model figures
+-------------------------
+
+The figures below are printed by the model bench beside its rows in the firstcascade configuration of the clean-clone CI run of f9c43cf. They are figures of the real-number model with parameters from block simulations on the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network) at the same corner and mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 10 10 10 10 16 6
+
+   * - Figure
+     - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Mismatch samples
+     - Unit
+   * - ``sndr_h_clean_db``
+     - SNDR, mode H, -6 dBFS, without circuit noise
+     - 88.19
+     - 88.68
+     - 87.70
+     - 87.21
+     - 87.46 to 88.43 (8 samples)
+     - dB
+   * - ``sndr_l_clean_db``
+     - SNDR, mode L, -6 dBFS, without circuit noise
+     - 85.74
+     - 86.60
+     - 87.02
+     - 85.42
+     -
+     - dB
+   * - ``sndr_h_peak_db``
+     - Peak SNDR over the level sweep, mode H
+     - 88.68
+     - 89.46
+     - 88.34
+     - 88.72
+     -
+     - dB
+   * - ``sndr_h_0dbfs_db``
+     - SNDR at 0 dBFS, mode H
+     - 88.38
+     - 89.37
+     - 88.34
+     - 86.88
+     -
+     - dB
+   * - ``circuit_noise_h_uv``
+     - Input-referred circuit noise, mode H, 8 kHz band, model
+     - 12.52
+     - 11.91
+     - 13.00
+     - 11.41
+     - 11.93 to 13.02 (8 samples)
+     - uV
+   * - ``noise_estimate_h_uv``
+     - Its .noise-based estimate at the corner's temperature, mode H
+     - 11.92
+     - 11.11
+     - 12.90
+     - 11.30
+     - 11.80 to 12.12 (8 samples)
+     - uV
+   * - ``circuit_noise_l_uv``
+     - Input-referred circuit noise, mode L, 500 Hz band, model
+     - 13.43
+     - 12.78
+     - 14.83
+     - 12.74
+     -
+     - uV
+   * - ``noise_estimate_l_uv``
+     - Its .noise-based estimate at the corner's temperature, mode L
+     - 13.83
+     - 12.73
+     - 14.43
+     - 13.58
+     -
+     - uV
+   * - ``c_v``
+     - E1 weight c\_v, stage 2's weight on V1 against its weight on Y2
+     - 0.9931
+     - 0.9982
+     - 0.9979
+     - 0.9895
+     - 0.9927 to 0.9945 (8 samples)
+     -
+   * - ``cmp1_offset_mv``
+     - Stage-1 comparator offset from the block run, untrimmed
+     - 0.0009044
+     - -0.0003533
+     - -0.0003339
+     - 0.0006712
+     - -7.055 to 5.879 (8 samples)
+     - mV
+
+5.9 First integrator, extracted layout
 --------------------------------------
 
 The first-integrator figures below come from the extracted layout in the integrator1 configuration of the clean-clone CI run of f9c43cf.
@@ -573,7 +671,7 @@ The first-integrator figures below come from the extracted layout in the integra
      - ≤ 0.1
      - \%
 
-5.9 Other rows
---------------
+5.10 Other rows
+---------------
 
 Every row of the clean-clone CI run of f9c43cf is placed in a table above.

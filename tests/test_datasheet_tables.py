@@ -22,6 +22,7 @@ FIRST_CONFIG = "tests/cases/datasheet_firstcascade.toml"
 INTEGRATOR_CONFIG = "tests/cases/datasheet_integrator1.toml"
 RUN = "test run of the excerpt"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+MODEL_RUNS = ["tt", "ss_hot", "tt_sample_1", "tt_sample_2"]
 
 
 # ==============================================================================
@@ -34,6 +35,11 @@ def signoff_folder(tmp_path, name):
     (target / "spec").mkdir(parents=True)
     shutil.copy(os.path.join(CASES, f"datasheet_{name}_values.csv"), target / "spec" / "values.csv")
     shutil.copy(os.path.join(CASES, f"datasheet_{name}_report.json"), target / "report.json")
+    if name == "firstcascade":
+        for run in MODEL_RUNS:
+            (target / "spec" / "model" / run).mkdir(parents=True)
+            shutil.copy(os.path.join(CASES, f"datasheet_model_{run}.log"),
+                        target / "spec" / "model" / run / "command.log")
     return target
 
 
@@ -344,3 +350,54 @@ def test_text_limit_fails(tmp_path):
     config.write_text('[[corner]]\nname = "tt"\n\n[[spec]]\nname = "sndr_h"\nmin = "78"\n')
     with pytest.raises(dt.TableError):
         dt.read_config(config, ROOT)
+
+
+# ==============================================================================
+# Figures of the model bench
+# ==============================================================================
+
+def model_log(folder, run):
+    return folder / "spec" / "model" / run / "command.log"
+
+
+def test_model_figures_by_corner_and_samples(tmp_path, first, integrator):
+    rows = {row[0]: row for row in table_rows(section(document(tmp_path, first, integrator),
+                                                       "5.8 Further model figures"))}
+    header = rows["Figure"]
+    assert header[2:] == ["tt", "ss_hot", "Mismatch samples", "Unit"]
+    assert rows["``sndr_h_clean_db``"][2:5] == ["88.19", "87.70", "87.46 to 88.43 (2 samples)"]
+    assert rows["``c_v``"][2:5] == ["0.9931", "0.9979", "0.9927 to 0.9945 (2 samples)"]
+    assert rows["``cmp1_offset_mv``"][4] == "-7.050 to 5.880 (2 samples)"
+    assert rows["``circuit_noise_l_uv``"][2:5] == ["13.43", "14.20", ""]
+
+
+def test_model_samples_in_either_order(tmp_path, first, integrator):
+    one, two = model_log(first, "tt_sample_1"), model_log(first, "tt_sample_2")
+    first_text, second_text = one.read_text(), two.read_text()
+    one.write_text(second_text)
+    two.write_text(first_text)
+    rows = {row[0]: row for row in table_rows(section(document(tmp_path, first, integrator),
+                                                       "5.8 Further model figures"))}
+    assert rows["``c_v``"][4] == "0.9927 to 0.9945 (2 samples)"
+
+
+@pytest.mark.parametrize("text", ["c_v = abc\n", "c_v = nan\n", "c_v 0.99\n", "c_v = 0.99\nc_v = 0.98\n", ""])
+def test_garbled_model_log_fails(tmp_path, first, integrator, text):
+    model_log(first, "ss_hot").write_text(text)
+    done, out = run_script(tmp_path, first, integrator)
+    assert done.returncode == 1
+    assert "command.log" in done.stderr
+    assert not out.exists()
+
+
+def test_missing_model_runs_fail(tmp_path, first, integrator):
+    shutil.rmtree(first / "spec" / "model")
+    done, out = run_script(tmp_path, first, integrator)
+    assert done.returncode == 1 and "model is missing" in done.stderr
+    assert not out.exists()
+
+
+def test_model_run_at_unknown_corner_fails(tmp_path, first, integrator):
+    shutil.copytree(first / "spec" / "model" / "tt", first / "spec" / "model" / "xx_warm")
+    done, _ = run_script(tmp_path, first, integrator)
+    assert done.returncode == 1 and "xx_warm" in done.stderr

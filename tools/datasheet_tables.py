@@ -54,6 +54,24 @@ NETLISTS = {
     "configured": "the project's own commands (no netlist)",
 }
 
+# Figures that the model bench prints beside its rows, read from its log at
+# each corner and sample: name, label, unit
+BENCH = "model"
+BENCH_FIGURES = (
+    ("sndr_h_clean_db", "SNDR, mode H, -6 dBFS, without circuit noise", "dB"),
+    ("sndr_l_clean_db", "SNDR, mode L, -6 dBFS, without circuit noise", "dB"),
+    ("sndr_h_peak_db", "Peak SNDR over the level sweep, mode H", "dB"),
+    ("sndr_h_0dbfs_db", "SNDR at 0 dBFS, mode H", "dB"),
+    ("circuit_noise_h_uv", "Input-referred circuit noise, mode H, 8 kHz band, model", "uV"),
+    ("noise_estimate_h_uv", "Its .noise-based estimate at the corner's temperature, mode H", "uV"),
+    ("circuit_noise_l_uv", "Input-referred circuit noise, mode L, 500 Hz band, model", "uV"),
+    ("noise_estimate_l_uv", "Its .noise-based estimate at the corner's temperature, mode L", "uV"),
+    ("c_v", "E1 weight c_v, stage 2's weight on V1 against its weight on Y2", ""),
+    ("cmp1_offset_mv", "Stage-1 comparator offset from the block run, untrimmed", "mV"),
+)
+FIGURE_LINE = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*) = (?P<value>\S+)$")
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<index>\d+)$")
+
 FIXED_DECIMALS = {"dB": 2, "deg": 1}
 SIGNIFICANT = 4
 
@@ -283,6 +301,64 @@ def group_of(name):
             if fnmatch(name, pattern):
                 return key, rank
     return None, None
+
+
+def read_bench_figures(folder, bench=BENCH):
+    """name = value lines of a command bench's log, for each corner and sample folder."""
+    base = Path(folder, "spec", bench)
+    if not base.is_dir():
+        raise TableError(f"{base} is missing")
+    figures = {}
+    for run in sorted(path for path in base.iterdir() if path.is_dir()):
+        log = run / "command.log"
+        try:
+            lines = log.read_text().splitlines()
+        except OSError as error:
+            raise TableError(f"{log}: {error.strerror}") from error
+        values = {}
+        for number, text in enumerate(lines, 1):
+            if not text.strip():
+                continue
+            match = FIGURE_LINE.match(text.strip())
+            if not match:
+                raise TableError(f"{log}, line {number}: not a 'name = value' line: {text.strip()[:60]!r}")
+            try:
+                value = float(match["value"])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise TableError(f"{log}, line {number}: {match['name']} is not a number")
+            if match["name"] in values:
+                raise TableError(f"{log}, line {number}: {match['name']} is printed twice")
+            values[match["name"]] = value
+        if not values:
+            raise TableError(f"{log} holds no figures")
+        figures[run.name] = values
+    if not figures:
+        raise TableError(f"{base} holds no runs")
+    return figures
+
+
+def bench_rows(figures, corners):
+    """Rows of BENCH_FIGURES: a cell per corner, then the least and greatest over the samples."""
+    samples = sorted(name for name in figures if SAMPLE_FOLDER.match(name))
+    unknown = [name for name in figures if name not in corners and name not in samples]
+    if unknown:
+        raise TableError(f"bench runs at unknown corners: {', '.join(sorted(unknown))}")
+    held = [corner for corner in corners if corner in figures]
+    rows = []
+    for name, label, unit in BENCH_FIGURES:
+        cells = [format_value(figures[corner][name], unit) if name in figures[corner] else ""
+                 for corner in held]
+        spread = [figures[sample][name] for sample in samples if name in figures[sample]]
+        if spread:
+            cells.append(f"{format_value(min(spread), unit)} to {format_value(max(spread), unit)}"
+                         f" ({len(spread)} samples)")
+        elif samples:
+            cells.append("")
+        if any(cells):
+            rows.append([f"``{name}``", escape(label)] + cells + [escape(unit)])
+    return held, bool(samples), rows
 
 
 def corners_held(config, lines):
@@ -560,6 +636,16 @@ def build(run, command, first, integrator, section=5):
         text += line_table(lines, layout.corners)
 
     number += 1
+    text += heading(f"{section}.{number} Further model figures", "-")
+    held, sampled, rows = bench_rows(first["bench"], [corner["name"] for corner in first["config"].corners])
+    text += [f"The figures below are printed by the model bench beside its rows in the firstcascade"
+             f" configuration of the {run}. They are figures of the real-number model with parameters"
+             f" from block simulations on {NETLISTS['schematic']} at the same corner"
+             + (" and mismatch sample." if sampled else "."), ""]
+    header = ["Figure", "Parameter"] + held + (["Mismatch samples"] if sampled else []) + ["Unit"]
+    text += list_table(header, rows, [14, 40] + [10] * len(held) + ([16] if sampled else []) + [6])
+
+    number += 1
     text += heading(f"{section}.{number} First integrator, extracted layout", "-")
     if layout.integrator:
         text += [source_sentence("first-integrator figures", f"the integrator1 configuration of the {run}",
@@ -580,8 +666,11 @@ def build(run, command, first, integrator, section=5):
 
 
 def load(folder, name, config_path, root):
-    return {"entries": read_values(folder), "report": read_report(folder, name),
-            "config": read_config(config_path, root)}
+    loaded = {"entries": read_values(folder), "report": read_report(folder, name),
+              "config": read_config(config_path, root)}
+    if name == "firstcascade":
+        loaded["bench"] = read_bench_figures(folder)
+    return loaded
 
 
 # ==============================================================================
