@@ -186,8 +186,9 @@ with the wrong sign leaves the mean within 0.1 % but moves kv by 200 %
 The table below gives the model bench's figures at tt from one
 ``signoff sim signoff/firstcascade.toml model --corner tt`` run of the
 tree of commit 67a545d, with the drawn first integrator's extraction and every other block
-from its schematic. The figures of every corner are in the README, from
-the CI run that it names.
+from its schematic. The figures of every corner are in the datasheet (firstcascade
+datasheet, section 5), from the CI run that it names, and the sweeps of
+the model in the firstcascade model sweeps document.
 
 .. list-table::
    :header-rows: 1

@@ -650,6 +650,17 @@ def load_pyplot():
     return plt
 
 
+def finish_plot(plt, figure, axes, path, title, xlabel, ylabel, legend="lower right"):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc=legend, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def plot_spectra(plt, path, title, fs_hz, band_hz, curves):
     resolution = fs_hz / bench.DECIMATION / bench.POINTS
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
@@ -661,14 +672,7 @@ def plot_spectra(plt, path, title, fs_hz, band_hz, curves):
     axes.set_xscale("log")
     axes.set_xlim(resolution, fs_hz / bench.DECIMATION / 2)
     axes.set_ylim(-200, 0)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel(f"Power (dBFS in a {resolution:.3g} Hz bin)")
-    axes.set_title(title)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(loc="lower right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish_plot(plt, figure, axes, path, title, "Frequency (Hz)", f"Power (dBFS in a {resolution:.3g} Hz bin)")
 
 
 def plot_levels(plt, path, title, levels):
@@ -676,14 +680,7 @@ def plot_levels(plt, path, title, levels):
     for mode, rows in levels.items():
         axes.plot([row["level"] for row in rows], [row["sndr"] for row in rows], marker="o", markersize=3,
                   label=f"mode {mode.upper()}")
-    axes.set_xlabel("Input level (dBFS)")
-    axes.set_ylabel("SNDR (dB)")
-    axes.set_title(title)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(loc="upper left")
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish_plot(plt, figure, axes, path, title, "Input level (dBFS)", "SNDR (dB)", legend="upper left")
 
 
 def plot_sweep(plt, path, title, label, points, limit_db=SNDR_LIMIT_DB):
@@ -695,14 +692,7 @@ def plot_sweep(plt, path, title, label, points, limit_db=SNDR_LIMIT_DB):
     axes.plot([x for x, _, _ in points], [noisy for _, _, noisy in points], marker="s", markersize=4,
               label="with noise")
     axes.axhline(limit_db, color="k", linestyle="--", linewidth=0.8, label=f"limit {limit_db:g} dB")
-    axes.set_xlabel(label)
-    axes.set_ylabel("SNDR (dB)")
-    axes.set_title(title)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(loc="lower right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish_plot(plt, figure, axes, path, title, label, "SNDR (dB)")
 
 
 def plot_recovery(plt, path, title, row):
@@ -715,14 +705,8 @@ def plot_recovery(plt, path, title, row):
         axes.axhline(limit, color="k", linestyle=style, linewidth=0.6, label=f"{name} peak at -6 dBFS")
         axes.axhline(-limit, color="k", linestyle=style, linewidth=0.6)
     axes.set_xlim(-16, 48)
-    axes.set_xlabel("Clocks after the input is removed")
-    axes.set_ylabel("Integrator output, differential (V)")
-    axes.set_title(title)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(loc="upper right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish_plot(plt, figure, axes, path, title, "Clocks after the input is removed",
+                "Integrator output, differential (V)", legend="upper right")
 
 
 def figure_block(name, caption):

@@ -168,6 +168,7 @@ command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 | Magic and Netgen | 8.3.629 and 1.5.321 | extraction and LVS, through `signoff` |
 | Verilator | 5.046 | the real-number model |
 | Python | 3.11 with NumPy and pytest | measurement scripts and their tests |
+| matplotlib | 3.11 | the curves of `make sweeps`, outside CI |
 
 | Command | What it does |
 |---|---|
@@ -176,6 +177,9 @@ command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 | `make layout` | Draws the first integrator into `build/layout` (fc_integrator1, fc_ota1 and fc_sc1). `make all` runs it too, because sign-off reads these GDS files. |
 | `make test` | The project's own tests: the measurement code against known records. CI runs it. |
 | `make signoff` | `signoff run` on each configuration in `signoff/`. |
+| `make sweeps` | Runs the model bench at tt and ss_hot for parameter files, then the model over OTA1's gain, the E1 weight error and the input level with the overload and recovery runs, and writes `doc/sweeps_tables.rst` and the `doc/sweep_*.png` curves (`doc/sweeps.rst`). It took 4.3 CPU minutes and needs matplotlib. Outside CI. |
+| `make datasheet RUN="..."` | Writes the datasheet's performance tables (`doc/datasheet_tables.rst`) from the last `signoff run` of both configurations, which RUN names. |
+| `make picture` | Draws `doc/fc_integrator1_layout.png` from the GDS with KLayout. |
 | `make crossings` | Each block's shortest bench at the crossings of the supply and temperature ranges and of the passives against the transistors, outside CI (`doc/crossings.rst`). |
 | `make mode_change` | The whole modulator through mode H, mode L and mode H again, with 64 reset clocks after each change, outside CI. |
 | `sh flow/run_flow.sh` | fc_cancel through the stock OpenROAD flow, printing slack and route violations. |
@@ -202,7 +206,7 @@ every configuration.
 | `tests/` | Tests of the measurement scripts (pytest) and of the logic (Icarus) |
 | `flow/` | The OpenROAD flow set-up of the logic |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Review table, failure notes and the first integrator's layout |
+| `doc/` | The datasheet, the model and its sweeps, the review table, failure notes, the first integrator's layout, and the runs through the crossings and a mode change |
 
 ## 5. CPU time
 
