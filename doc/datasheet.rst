@@ -385,13 +385,13 @@ reads 82.6 dB and mode L 81.6 dB, the figures of the CI run.
    :width: 640px
 
    Mode H, 1 kHz at -6 dBFS, ss_hot, model with noise (``make sweeps``,
-   commit ca27176).
+   commit 7d4128a).
 
 .. figure:: sweep_ss_hot_l.png
    :width: 640px
 
    Mode L, 100 Hz at -6 dBFS, ss_hot, model with noise (``make sweeps``,
-   commit ca27176).
+   commit 7d4128a).
 
 6.2 SNDR against input level
 ----------------------------
@@ -426,7 +426,7 @@ gives the figures at tt.
    :width: 640px
 
    SNDR against input level, both modes, tt, model with noise
-   (``make sweeps``, commit ca27176).
+   (``make sweeps``, commit 7d4128a).
 
 6.3 Overload and recovery
 -------------------------
@@ -443,7 +443,7 @@ a limit appear at 0 dBFS.
    :width: 640px
 
    V1 and V2 after a DC overload of +1.2 FS is removed, mode H, tt, model
-   without noise (``make sweeps``, commit ca27176).
+   without noise (``make sweeps``, commit 7d4128a).
 
 6.4 Finite gain of OTA1
 -----------------------
@@ -460,14 +460,14 @@ corners (``gain_ota1``, section 5).
    :width: 640px
 
    SNDR against OTA1's mid-scale gain, mode H, -6 dBFS, tt, model
-   (``make sweeps``, commit ca27176).
+   (``make sweeps``, commit 7d4128a).
 
 .. figure:: sweep_gain_spectrum.png
    :width: 640px
 
    Noise-free spectra at A1 = 40 dB and at the gain as designed, mode H,
    tt. The floor that A1 = 40 dB adds is flat in the band (``make
-   sweeps``, commit ca27176).
+   sweeps``, commit 7d4128a).
 
 6.5 Error of the E1 weight
 --------------------------
@@ -482,13 +482,13 @@ costs 1.1 dB.
    :width: 640px
 
    SNDR against the error of the E1 weight, mode H, -6 dBFS, tt, model
-   (``make sweeps``, commit ca27176).
+   (``make sweeps``, commit 7d4128a).
 
 .. figure:: sweep_mismatch_spectrum.png
    :width: 640px
 
    Noise-free spectra with c_v = 1 and with 1 - c_v = 2.7 %, mode H, tt.
-   The leakage rises 20 dB a decade (``make sweeps``, commit ca27176).
+   The leakage rises 20 dB a decade (``make sweeps``, commit 7d4128a).
 
 7. Layout of the first integrator
 =================================
