@@ -53,10 +53,16 @@ from its hand-written SPICE netlist with junction areas and estimated wire
 loads. The logic figures come from Icarus and from the stock OpenROAD flow
 in the same run. The rows marked "model" come from the real-number model
 (`doc/model.rst`), whose parameters come from block runs of the same netlists
-at the same corner and sample. The datasheet is not written yet.
+at the same corner and sample. The datasheet gives every row at every corner
+(`doc/datasheet.rst`, section 5), and the model's curves (section 6).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
+| SNDR, mode H, -6 dBFS at 1 kHz (`model.sndr_h_db`, model) | >= 78 dB | 82.72 | 83.58 | 82.59 | 83.15 |
+| SNDR, mode L, -6 dBFS at 100 Hz (`model.sndr_l_db`, model) | >= 78 dB | 81.60 | 82.26 | 81.60 | 81.73 |
+| SNDR, mode H, stretch row (`sndr_h_stretch`, model) | >= 84 dB | 82.72 | 83.58 | 82.59 | 83.15 |
+| Dynamic range, mode H, stretch row (`model.dr_h_db`, model) | >= 86 dB | 87.75 | 89.30 | 88.59 | 86.58 |
+| SNDR at 0 dBFS, mode H (`model.sndr_h_0dbfs_db`, model) | | 88.38 | 89.37 | 88.34 | 86.88 |
 | DC conversion error, mode H (`mod_h.error_pct`, extracted) | <= 2.5 % | 0.108 | 0.062 | 0.074 | 0.094 |
 | Triangle-weighted mean, mode H, input +0.3001 to +0.3002 FS | | 0.29906 | 0.29954 | 0.29942 | 0.29918 |
 | Power, mode H (`mod_h.power_uw`, extracted) | <= 500 uW | 231.7 | 206.5 | 207.3 | 256.8 |
@@ -80,11 +86,6 @@ at the same corner and sample. The datasheet is not written yet.
 | Comparator decision for 1 mV (`comparator.t_decide_ns`, own row) | <= 5 ns | 0.88 | 1.37 | 1.37 | 0.62 |
 | Reference select after P2D (`dacdrive.delay_ns`, own row) | <= 2 ns | 0.32 | 0.48 | 0.49 | 0.23 |
 | Largest mid-rail switch resistance (`sw_ron.ron_max_ohm`, own row) | <= 1000 ohm | 277 | 906 | 764 | 144 |
-| SNDR, mode H, -6 dBFS at 1 kHz (`model.sndr_h_db`, model) | >= 78 dB | 82.72 | 83.58 | 82.59 | 83.15 |
-| SNDR, mode L, -6 dBFS at 100 Hz (`model.sndr_l_db`, model) | >= 78 dB | 81.60 | 82.26 | 81.60 | 81.73 |
-| SNDR, mode H, stretch row (`sndr_h_stretch`, model) | >= 84 dB | 82.72 | 83.58 | 82.59 | 83.15 |
-| Dynamic range, mode H, stretch row (`model.dr_h_db`, model) | >= 86 dB | 87.75 | 89.30 | 88.59 | 86.58 |
-| SNDR at 0 dBFS, mode H (`model.sndr_h_0dbfs_db`, model) | | 88.38 | 89.37 | 88.34 | 86.88 |
 | Model's in-band circuit noise, mode H (`model.circuit_noise_h_uv`, model) | | 12.52 | 11.91 | 13.00 | 11.41 |
 | Its .noise-based estimate at the corner (`model.noise_estimate_h_uv`) | | 11.92 | 11.11 | 12.90 | 11.30 |
 | Model against estimate, mode H (`model.noise_h_diff_db`, own row) | +-1 dB | +0.43 | +0.60 | +0.07 | +0.08 |
@@ -117,6 +118,16 @@ The model's mismatch row runs eight samples at tt, each with its own block
 runs. The SNDR in mode H at -6 dBFS (`sndr_h_mismatch`, limit 78 dB) lies
 between 82.76 and 83.26 dB, the E1 weight c_v between 0.9927 and 0.9945,
 and stage 1's comparator offset between -7.05 and +5.88 mV.
+
+The model's sweeps (`make sweeps`, `doc/sweeps.rst`) ran at tt on the tree
+of commit 7d4128a. In mode H at -6 dBFS the SNDR falls below 78 dB when
+OTA1's mid-scale gain is cut to 50 dB, loses 1.2 dB at 60 dB and stays
+within 0.5 dB of the design's own from 70 dB up. An error of 2.7 % in the
+E1 weight c_v costs 1.1 dB. No integrator reaches its limit up to 0 dBFS
+(88.4 dB in mode H, 86.1 dB in mode L), the SNDR collapses at +0.1 dBFS,
+and after an overload the modulator is back within its -6 dBFS swing in 9
+clocks in mode H and 15 in mode L. The architecture had estimated the
+overload near -0.5 dBFS and about 8 clocks to recover.
 
 `signoff/integrator1.toml` signs off the drawn first integrator alone: zero
 DRC errors, an LVS match, and its extracted settling error of 0.00012,
