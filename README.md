@@ -161,6 +161,26 @@ The block rows at the crossings of the supply, temperature and passive
 ranges are in `doc/crossings.rst`, and a run through a mode change and back
 in `doc/mode_change.rst`. Both are outside CI.
 
+### 2.1 Release check
+
+`signoff run --release` ran on both configurations in a clean clone of
+commit 9e8484e, with the locked limits in place for signoff's lock check,
+on the 8-core machine while other runs shared it. Later commits change no circuit, deck, model source or
+configuration row. They add the datasheet, the sweeps, their tools and
+tests, and an optional argument of `tools/model_bench.py` that the bench
+does not use.
+
+| Configuration | Last line | Checks | Time |
+|---|---|---|---|
+| `signoff/integrator1.toml` | `SIGNOFF PASS integrator1: 6 passed; not applicable: lef, rebuilt, goals` | lock, DRC, LVS, extraction, spec 2 of 2, the layout fault caught | 4.8 minutes, 7.1 CPU minutes |
+| `signoff/firstcascade.toml` | `SIGNOFF PASS firstcascade: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` | lock, spec 47 of 47, the three faults caught | 39.0 minutes, 145.9 CPU minutes |
+
+Every figure of both release runs is the same as in the CI run of f9c43cf
+that this section quotes (`spec/values.csv` compared line by line). No row
+stands on the pending list under a key with a colon, so nothing was left
+open at the release. The stretch row `sndr_h_stretch` is printed and
+missed (82.59 dB at ss_hot against 84 dB), and gates nothing.
+
 ## 3. Use
 
 The project needs the tools below. `signoff` is the project's sign-off
