@@ -368,7 +368,7 @@ Every curve in this section comes from the real-number model, with the
 parameters that the model bench writes from ngspice runs of the blocks (the
 drawn first integrator from its extraction, every other block from its
 schematic). They were made by ``make sweeps`` on the tree of commit
-ca27176, whose circuits, decks and model are those of the CI run of
+7d4128a, whose circuits, decks and model are those of the CI run of
 section 5. Each SNDR is taken from 16 x 16384 clocks, a sinc^3 decimation
 by 16 and a 16384-point Blackman-Harris FFT. The full tables, and the
 comparison with the budget of the architecture, are in the firstcascade

@@ -44,7 +44,9 @@ of OTA1's gain and of the E1 weight).
 
 The table below gives the main figures. Every figure comes from the `signoff
 run` of both configurations inside one `.ci/run` on a clean clone of commit
-f9c43cf, with an empty HOME, on an 8-core machine. The first integrator is
+e4049a1, with an empty HOME, on an 8-core machine. Every figure of it is
+the same, line by line in signoff's `spec/values.csv`, as in the runs of
+f9c43cf and of the release check below. The first integrator is
 drawn (`doc/integrator1_layout.rst`): every bench that holds OTA1 or the
 first integrator's switched-capacitor network simulates them from Magic's
 extraction of the layout with parallel fingers merged (`make extract`).
@@ -148,7 +150,7 @@ The last line of `signoff run` on both configurations is SIGNOFF PASS:
 every row is met at every corner. `signoff/pending` still holds, under keys
 that signoff does not judge, the stretch row that the model misses, two
 listed misses of the project's own tests, and the CPU budget of the CI run,
-which is held without margin (section 5).
+which is held with little margin (section 5).
 
 | Logic row | Limit | Figure |
 |---|---|---|
@@ -175,7 +177,7 @@ does not use.
 | `signoff/integrator1.toml` | `SIGNOFF PASS integrator1: 6 passed; not applicable: lef, rebuilt, goals` | lock, DRC, LVS, extraction, spec 2 of 2, the layout fault caught | 4.8 minutes, 7.1 CPU minutes |
 | `signoff/firstcascade.toml` | `SIGNOFF PASS firstcascade: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` | lock, spec 47 of 47, the three faults caught | 39.0 minutes, 145.9 CPU minutes |
 
-Every figure of both release runs is the same as in the CI run of f9c43cf
+Every figure of both release runs is the same as in the CI run of e4049a1
 that this section quotes (`spec/values.csv` compared line by line). No row
 stands on the pending list under a key with a colon, so nothing was left
 open at the release. The stretch row `sndr_h_stretch` is printed and
@@ -242,7 +244,7 @@ every configuration.
 ## 5. CPU time
 
 The table below gives the CPU minutes of each bench's ngspice runs, summed
-over its corners or samples, in the `.ci/run` of commit f9c43cf that section
+over its corners or samples, in the `.ci/run` of commit e4049a1 that section
 2 quotes, on an 8-core machine with nothing else running. They were read
 from each ngspice process's CPU time while it ran, sampled every second
 (`tools/cpu_watch.py`), so a run shorter than that reads low or not at all.
@@ -252,19 +254,19 @@ rows.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| mod_h | tt, ss_cold, ss_hot, ff_cold, each with its block runs for the model | 61.5 |
-| int1_settle | four corners, and three in `integrator1.toml` | 16.9 |
-| mod_l | tt | 16.5 |
-| model | four corners and eight samples at tt | 10.8 |
-| startup | four corners | 10.1 |
-| sc2_ratio | 20 samples at tt | 7.3 |
-| comparator_offset | 30 samples at tt | 5.9 |
-| ota1_offset | 30 samples at tt | 3.7 |
+| mod_h | tt, ss_cold, ss_hot, ff_cold, each with its block runs for the model | 60.9 |
+| mod_l | tt | 15.9 |
+| int1_settle | four corners, and three in `integrator1.toml` | 15.6 |
+| startup | four corners | 10.5 |
+| model | four corners and eight samples at tt | 10.2 |
+| sc2_ratio | 20 samples at tt | 7.6 |
+| comparator_offset | 30 samples at tt | 5.8 |
+| ota1_offset | 30 samples at tt | 2.7 |
 | cancel_cosim | tt | 1.4 |
-| model, planted C2v fault | tt | 0.8 |
-| comparator, clockgen, dacdrive | four corners each | 1.5 |
+| model, planted C2v fault | tt | 0.9 |
+| comparator, clockgen, dacdrive | four corners each | 1.7 |
 | ota1_ac, ota2_ac, noise_h, sw_ron | four corners each (ota1_ac also in mode L), and sw_ron in its planted fault | 0.6 |
-| all ngspice runs | 251 | 137.0 |
+| all ngspice runs | 250 | 133.9 |
 
 The block runs of one corner or sample in mode H take about 50 CPU seconds,
 40 of them in the ten-clock transient of both integrators, and mode L adds
@@ -272,12 +274,13 @@ about 10. The model itself (Verilator) takes under one CPU second for the
 262144 clocks of one SNDR figure, and the model bench runs 20 of them at a
 corner.
 
-The whole `.ci/run` took 39.3 minutes and 143.7 CPU minutes (user and
+The whole `.ci/run` took 38.7 minutes and 140.6 CPU minutes (user and
 system time of the script and its children, from `/usr/bin/time`), inside
 the 150 CPU minutes that let it pass on a 2-core machine within CI's 120
-minutes, by 4 %. The CPU time of the same work is not steady on this
-machine. A run of commit ae86115, whose benches were the same, took 149.1
-CPU minutes, and one of commit 5190591, whose benches differed only in the
+minutes, by 6 %. The planted logic fault adds one Icarus run of well under
+a CPU second. The CPU time of the same work is not steady on this machine.
+Runs of commits f9c43cf and ae86115, whose benches were the same but for
+that fault, took 143.7 and 149.1 CPU minutes, and one of commit 5190591, whose benches differed only in the
 handling of the planted C2v fault, took 154.9 CPU minutes, and the same benches without the model took 108.5 CPU minutes in
 the run of commit 40c2ef7 and 124.6 in another run of commit 3ba268b. One
 mode H run of the whole modulator now costs 12 to 16 CPU minutes for 322
