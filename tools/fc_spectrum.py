@@ -126,6 +126,19 @@ def positive(name, value):
     return value
 
 
+def power_spectrum(stream, points=POINTS, factor=FACTOR):
+    """FS^2 in each bin of the windowed FFT of the decimated stream.
+
+    The last record_clocks(points, factor) values are used.
+    """
+    needed = record_clocks(points, factor)
+    if stream.size < needed:
+        raise SpectrumError(f"the record holds {stream.size} values, fewer than the {needed} needed")
+    decimated = sinc3_decimate(stream[-needed:], factor)
+    window = blackman_harris(points)
+    return 2 * np.abs(np.fft.rfft(window * decimated)) ** 2 / (points * np.sum(window ** 2))
+
+
 def spectrum_figures(codes, fs_hz, tone_hz, band_hz, points=POINTS, factor=FACTOR,
                      signal_bins=SIGNAL_BINS):
     """SNDR, tone level and in-band error power of an undecimated stream.
@@ -148,15 +161,7 @@ def spectrum_figures(codes, fs_hz, tone_hz, band_hz, points=POINTS, factor=FACTO
     if int(signal_bins) != signal_bins or signal_bins < 0:
         raise SpectrumError(f"signal window of {signal_bins} bins is not a whole number")
     signal_bins = int(signal_bins)
-    needed = record_clocks(points, factor)
-    if stream.size < needed:
-        raise SpectrumError(f"the record holds {stream.size} values, fewer than the {needed} needed")
-
-    # windowed spectrum of the decimated stream
-    decimated = sinc3_decimate(stream[-needed:], factor)
-    window = blackman_harris(points)
-    spectrum = np.fft.rfft(window * decimated)
-    power = 2 * np.abs(spectrum) ** 2 / (points * np.sum(window ** 2))
+    power = power_spectrum(stream, points, factor)
     resolution = fs_hz / factor / points
 
     # band bins

@@ -79,6 +79,11 @@ def run_model(params_path, codes_path, clocks, noise, seed=NOISE_SEED, amplitude
         raise BenchError(f"model codes: {error}") from error
 
 
+def signed_tag(value, decimals=1):
+    """A signed number as part of a file name: -0.5 gives m0p5."""
+    return f"{value:+.{decimals}f}".replace("+", "p").replace("-", "m").replace(".", "p")
+
+
 def tone_run(folder, params_path, params, mode, level_dbfs, noise, tag, seed=NOISE_SEED):
     """Spectrum figures of one tone run."""
     settings = MODES[mode]
@@ -148,7 +153,7 @@ def mode_figures(folder, mode, params_path, params):
 def sweep_figures(folder, params_path, params, at_m6):
     levels, sndr = [LEVEL_DBFS], [at_m6["sndr_db"]]
     for level in SWEEP_DBFS:
-        tag = f"h_{level:+.1f}".replace(".", "p").replace("+", "p").replace("-", "m")
+        tag = f"h_{signed_tag(level)}"
         levels.append(level)
         sndr.append(tone_run(folder, params_path, params, "h", level, True, tag)["sndr_db"])
     with open(os.path.join(folder, "sweep_h.txt"), "w") as handle:

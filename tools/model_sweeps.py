@@ -224,13 +224,10 @@ def e1_stream(states, params):
 
 def power_spectrum(stream, fs_hz, points=bench.POINTS, factor=bench.DECIMATION):
     """Frequencies and FS^2 per bin of the windowed, decimated stream, as spectrum_figures takes it."""
-    stream = spectrum.as_stream(stream)
-    needed = spectrum.record_clocks(points, factor)
-    if stream.size < needed:
-        raise SweepError(f"the record holds {stream.size} values, fewer than {needed}")
-    decimated = spectrum.sinc3_decimate(stream[-needed:], factor)
-    window = spectrum.blackman_harris(points)
-    power = 2 * np.abs(np.fft.rfft(window * decimated)) ** 2 / (points * np.sum(window ** 2))
+    try:
+        power = spectrum.power_spectrum(spectrum.as_stream(stream), points, factor)
+    except spectrum.SpectrumError as error:
+        raise SweepError(f"spectrum: {error}") from error
     return np.arange(power.size) * fs_hz / factor / points, power
 
 
@@ -401,7 +398,7 @@ def gain_sweep(runner, params):
 
 
 def mismatch_tag(mismatch_pct):
-    return f"h_eps_{mismatch_pct:+.2f}".replace("+", "p").replace("-", "m").replace(".", "p")
+    return f"h_eps_{bench.signed_tag(mismatch_pct, 2)}"
 
 
 def mismatch_sweep(runner, params):
@@ -435,7 +432,7 @@ def level_sweep(runner, params, mode):
         if mode == "h" and level == LEVEL_DBFS:
             result = as_designed(runner, params)[1]
         else:
-            tag = f"{mode}_level_{level:+.1f}".replace("+", "p").replace("-", "m").replace(".", "p")
+            tag = f"{mode}_level_{bench.signed_tag(level)}"
             result = runner.tone(tag, params, mode, level, True, states=True)
         rows.append({"level": level, "sndr": result["sndr_db"], "v1_peak": result["v1_peak"],
                      "v2_peak": result["v2_peak"], "clipped": result["clipped"]})
@@ -447,7 +444,7 @@ def offset_sweep(runner, params):
     shifted = dict(params, cmp1_offset_v=OFFSET_V)
     rows = []
     for level in OFFSET_LEVELS_DBFS:
-        tag = f"h_offset_{level:+.1f}".replace("+", "p").replace("-", "m").replace(".", "p")
+        tag = f"h_offset_{bench.signed_tag(level)}"
         result = runner.tone(tag, shifted, "h", level, True, states=True)
         rows.append({"level": level, "sndr": result["sndr_db"], "v1_peak": result["v1_peak"],
                      "v2_peak": result["v2_peak"], "clipped": result["clipped"]})
