@@ -1,8 +1,8 @@
 .. ------------------------------------------------------------------------------
 .. datasheet_tables.rst    performance tables from a sign-off run
 .. ------------------------------------------------------------------------------
-.. Generated from the clean-clone CI run of e4049a1 by
-..   python3 tools/datasheet_tables.py --firstcascade build/signoff/firstcascade --integrator1 build/signoff/integrator1 --run 'clean-clone CI run of e4049a1' --out doc/datasheet_tables.rst
+.. Generated from the clean-clone CI run of 93d478f by
+..   python3 tools/datasheet_tables.py --firstcascade build/signoff/firstcascade --integrator1 build/signoff/integrator1 --run 'clean-clone CI run of 93d478f' --out doc/datasheet_tables.rst
 .. Run the command again to change this file.
 
 5.1 Conditions
@@ -10,7 +10,7 @@
 
 firstcascade is a second-order 1-1 cascaded switched-capacitor delta-sigma modulator in IHP SG13G2 at 1.2 V with an oversampling ratio of 128. Mode H is clocked at 2.048 MHz for an 8 kHz band and mode L at 128 kHz for a 500 Hz band. The integrator1 configuration signs off the drawn first integrator on its own.
 
-In the clean-clone CI run of e4049a1, signoff 1.6c gave firstcascade the verdict PASS and integrator1 the verdict PASS. The corners of the run are listed below.
+In the clean-clone CI run of 93d478f, signoff 1.6c gave firstcascade the verdict PASS and integrator1 the verdict PASS. The corners of the run are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +52,7 @@ Each table has one column for each corner that the run holds. A blank cell is a 
 5.2 Conversion
 --------------
 
-The conversion figures below come from the firstcascade configuration of the clean-clone CI run of e4049a1, where the SNDR, dynamic range and noise-model rows are figures of the real-number model with parameters from block simulations on the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network) at the same corner, and the other rows come from the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network).
+The conversion figures below come from the firstcascade configuration of the clean-clone CI run of 93d478f, where the SNDR, dynamic range and noise-model rows are figures of the real-number model with parameters from block simulations on the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network) at the same corner, and the other rows come from the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network).
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +182,7 @@ The conversion figures below come from the firstcascade configuration of the cle
 5.3 Noise and offsets
 ---------------------
 
-The noise and offset figures below come from the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network) in the firstcascade configuration of the clean-clone CI run of e4049a1.
+The noise and offset figures below come from the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network) in the firstcascade configuration of the clean-clone CI run of 93d478f.
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +224,7 @@ The noise and offset figures below come from the transistor netlists (schematic,
 5.4 Amplifiers
 --------------
 
-The amplifier figures below come from the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network) in the firstcascade configuration of the clean-clone CI run of e4049a1.
+The amplifier figures below come from the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network) in the firstcascade configuration of the clean-clone CI run of 93d478f.
 
 .. list-table::
    :header-rows: 1
@@ -306,7 +306,7 @@ The amplifier figures below come from the transistor netlists (schematic, with t
 5.5 E1 weight
 -------------
 
-The E1 weight figures below come from the firstcascade configuration of the clean-clone CI run of e4049a1, where the SNDR row is a figure of the real-number model with parameters from block simulations on the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network) at the same corner and mismatch sample, and the other rows come from the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network).
+The E1 weight figures below come from the firstcascade configuration of the clean-clone CI run of 93d478f, where the SNDR row is a figure of the real-number model with parameters from block simulations on the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network) at the same corner and mismatch sample, and the other rows come from the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network).
 
 .. list-table::
    :header-rows: 1
@@ -372,7 +372,7 @@ The E1 weight figures below come from the firstcascade configuration of the clea
 5.6 Power and start-up
 ----------------------
 
-The power and start-up figures below come from the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network) in the firstcascade configuration of the clean-clone CI run of e4049a1.
+The power and start-up figures below come from the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network) in the firstcascade configuration of the clean-clone CI run of 93d478f.
 
 .. list-table::
    :header-rows: 1
@@ -414,7 +414,7 @@ The power and start-up figures below come from the transistor netlists (schemati
 5.7 Clocks, comparators, reference drive and logic
 --------------------------------------------------
 
-The clock, comparator, reference drive and logic figures below come from the firstcascade configuration of the clean-clone CI run of e4049a1, where the rows ``logic_bench``, ``logic_reset``, ``logic_setup``, ``logic_hold`` and ``logic_route`` come from the project's own commands (no netlist), and the other rows come from the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network).
+The clock, comparator, reference drive and logic figures below come from the firstcascade configuration of the clean-clone CI run of 93d478f, where the rows ``logic_bench``, ``logic_reset``, ``logic_setup``, ``logic_hold`` and ``logic_route`` come from the project's own commands (no netlist), and the other rows come from the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network).
 
 .. list-table::
    :header-rows: 1
@@ -552,7 +552,7 @@ The clock, comparator, reference drive and logic figures below come from the fir
 5.8 Further model figures
 -------------------------
 
-The figures below are printed by the model bench beside its rows in the firstcascade configuration of the clean-clone CI run of e4049a1. They are figures of the real-number model with parameters from block simulations on the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network) at the same corner and mismatch sample.
+The figures below are printed by the model bench beside its rows in the firstcascade configuration of the clean-clone CI run of 93d478f. They are figures of the real-number model with parameters from block simulations on the transistor netlists (schematic, with the first integrator's extraction in every bench that holds OTA1 or its network) at the same corner and mismatch sample.
 
 .. list-table::
    :header-rows: 1
@@ -650,7 +650,7 @@ The figures below are printed by the model bench beside its rows in the firstcas
 5.9 First integrator, extracted layout
 --------------------------------------
 
-The first-integrator figures below come from the extracted layout in the integrator1 configuration of the clean-clone CI run of e4049a1.
+The first-integrator figures below come from the extracted layout in the integrator1 configuration of the clean-clone CI run of 93d478f.
 
 .. list-table::
    :header-rows: 1
@@ -674,4 +674,4 @@ The first-integrator figures below come from the extracted layout in the integra
 5.10 Other rows
 ---------------
 
-Every row of the clean-clone CI run of e4049a1 is placed in a table above.
+Every row of the clean-clone CI run of 93d478f is placed in a table above.

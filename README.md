@@ -44,9 +44,9 @@ of OTA1's gain and of the E1 weight).
 
 The table below gives the main figures. Every figure comes from the `signoff
 run` of both configurations inside one `.ci/run` on a clean clone of commit
-e4049a1, with an empty HOME, on an 8-core machine. Every figure of it is
+93d478f, with an empty HOME, on an 8-core machine. Every figure of it is
 the same, line by line in signoff's `spec/values.csv`, as in the runs of
-f9c43cf and of the release check below. The first integrator is
+e4049a1 and f9c43cf and of the release check below. The first integrator is
 drawn (`doc/integrator1_layout.rst`): every bench that holds OTA1 or the
 first integrator's switched-capacitor network simulates them from Magic's
 extraction of the layout with parallel fingers merged (`make extract`).
@@ -170,14 +170,16 @@ commit 9e8484e, with the locked limits in place for signoff's lock check,
 on the 8-core machine while other runs shared it. Later commits change no circuit, deck, model source or
 configuration row. They add the datasheet, the sweeps, their tools and
 tests, and an optional argument of `tools/model_bench.py` that the bench
-does not use.
+does not use. They also move the windowed spectrum of `tools/fc_spectrum.py`
+into a function of its own and the file-name tag of the level runs into one
+helper, and the CI run of 93d478f gives every figure unchanged.
 
 | Configuration | Last line | Checks | Time |
 |---|---|---|---|
 | `signoff/integrator1.toml` | `SIGNOFF PASS integrator1: 6 passed; not applicable: lef, rebuilt, goals` | lock, DRC, LVS, extraction, spec 2 of 2, the layout fault caught | 4.8 minutes, 7.1 CPU minutes |
 | `signoff/firstcascade.toml` | `SIGNOFF PASS firstcascade: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` | lock, spec 47 of 47, the three faults caught | 39.0 minutes, 145.9 CPU minutes |
 
-Every figure of both release runs is the same as in the CI run of e4049a1
+Every figure of both release runs is the same as in the CI run of 93d478f
 that this section quotes (`spec/values.csv` compared line by line). No row
 stands on the pending list under a key with a colon, so nothing was left
 open at the release. The stretch row `sndr_h_stretch` is printed and
@@ -217,9 +219,11 @@ command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 | `make mode_change` | The whole modulator through mode H, mode L and mode H again, with 64 reset clocks after each change, outside CI. |
 | `sh flow/run_flow.sh` | fc_cancel through the stock OpenROAD flow, printing slack and route violations. |
 
-`make run` took 15.3 CPU minutes and 15.4 minutes in a fresh clone of commit
-e678b0e with an empty HOME, building included (`/usr/bin/time`), and printed
-the DC figures, the power and the agreement rows at tt.
+`make run` took 17.8 CPU minutes and 17.6 minutes in a fresh clone of commit
+93d478f with an empty HOME, building included (`/usr/bin/time`), and printed
+the DC figures, the power and the agreement rows at tt, the same as in the
+CI run (weighted mean 0.29906 FS, error 0.108 %, 231.7 uW, agree_pct
+0.012 %).
 
 CI (`.ci/run`) installs what it uses, builds the layout, its extraction, the
 co-simulation model of the logic and the real-number model (`make all`),
@@ -244,7 +248,7 @@ every configuration.
 ## 5. CPU time
 
 The table below gives the CPU minutes of each bench's ngspice runs, summed
-over its corners or samples, in the `.ci/run` of commit e4049a1 that section
+over its corners or samples, in the `.ci/run` of commit 93d478f that section
 2 quotes, on an 8-core machine with nothing else running. They were read
 from each ngspice process's CPU time while it ran, sampled every second
 (`tools/cpu_watch.py`), so a run shorter than that reads low or not at all.
@@ -254,19 +258,19 @@ rows.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| mod_h | tt, ss_cold, ss_hot, ff_cold, each with its block runs for the model | 60.9 |
-| mod_l | tt | 15.9 |
-| int1_settle | four corners, and three in `integrator1.toml` | 15.6 |
-| startup | four corners | 10.5 |
+| mod_h | tt, ss_cold, ss_hot, ff_cold, each with its block runs for the model | 63.2 |
+| mod_l | tt | 17.0 |
+| int1_settle | four corners, and three in `integrator1.toml` | 15.3 |
+| startup | four corners | 10.7 |
 | model | four corners and eight samples at tt | 10.2 |
-| sc2_ratio | 20 samples at tt | 7.6 |
+| sc2_ratio | 20 samples at tt | 7.3 |
 | comparator_offset | 30 samples at tt | 5.8 |
-| ota1_offset | 30 samples at tt | 2.7 |
+| ota1_offset | 30 samples at tt | 3.0 |
 | cancel_cosim | tt | 1.4 |
 | model, planted C2v fault | tt | 0.9 |
-| comparator, clockgen, dacdrive | four corners each | 1.7 |
-| ota1_ac, ota2_ac, noise_h, sw_ron | four corners each (ota1_ac also in mode L), and sw_ron in its planted fault | 0.6 |
-| all ngspice runs | 250 | 133.9 |
+| comparator, clockgen, dacdrive | four corners each | 1.8 |
+| ota1_ac, ota2_ac, noise_h, sw_ron | four corners each (ota1_ac also in mode L), and sw_ron in its planted fault | 0.7 |
+| all ngspice runs | 250 | 137.1 |
 
 The block runs of one corner or sample in mode H take about 50 CPU seconds,
 40 of them in the ten-clock transient of both integrators, and mode L adds
@@ -274,11 +278,12 @@ about 10. The model itself (Verilator) takes under one CPU second for the
 262144 clocks of one SNDR figure, and the model bench runs 20 of them at a
 corner.
 
-The whole `.ci/run` took 38.7 minutes and 140.6 CPU minutes (user and
+The whole `.ci/run` took 39.4 minutes and 143.9 CPU minutes (user and
 system time of the script and its children, from `/usr/bin/time`), inside
 the 150 CPU minutes that let it pass on a 2-core machine within CI's 120
-minutes, by 6 %. The planted logic fault adds one Icarus run of well under
+minutes, by 4 %. The planted logic fault adds one Icarus run of well under
 a CPU second. The CPU time of the same work is not steady on this machine.
+A run of commit e4049a1, with the same benches, took 140.6 CPU minutes.
 Runs of commits f9c43cf and ae86115, whose benches were the same but for
 that fault, took 143.7 and 149.1 CPU minutes, and one of commit 5190591, whose benches differed only in the
 handling of the planted C2v fault, took 154.9 CPU minutes, and the same benches without the model took 108.5 CPU minutes in
