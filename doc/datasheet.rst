@@ -511,9 +511,11 @@ first integrator's layout document.
 ==================
 
 The stretch row for SNDR in mode H (84 dB) is not met. The model reads
-82.59 to 83.58 dB at -6 dBFS over the four corners. Stage 1 at Cs1 = 4 pF
-and Ci1 = 16 pF with OTA1's currents a third higher is the planned step,
-and it has not been built. The stretch row for dynamic range (86 dB) is
+82.59 to 83.58 dB at -6 dBFS over the four corners. Five attempts on a
+larger stage 1 are recorded in the firstcascade SNDR stretch attempts. The
+best, Cs1 = 6 pF and Ci1 = 24 pF drawn and extracted in a copy of the
+project, reads 84.28 dB at tt and 83.95 dB at ss_hot (model), and it is not
+part of this product. The stretch row for dynamic range (86 dB) is
 met, with 86.58 dB at ff_cold. Every binding row and every row of the
 project is met at every corner, and ``signoff run --release`` ended with
 SIGNOFF PASS on both configurations, with the four planted faults (a

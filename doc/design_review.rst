@@ -74,7 +74,9 @@ because its part is not built yet.
      - The noise budget takes the factor of 2. The stretch row is expected
        0.4 dB short, and Cs1 = 4 pF is the step once measured noise confirms.
      - ``spec:noise_h``; stretch row ``sndr_h_stretch``, which the model
-       misses by 0.4 to 1.4 dB (firstcascade datasheet, section 8)
+       misses by 0.4 to 1.4 dB (firstcascade datasheet, section 8), and
+       its attempts with Cs1 up to 7.5 pF (firstcascade SNDR stretch
+       attempts)
    * - R6
      - With 30 mV comparator offsets E1 reaches 1.2, and with Ci2 = 400 fF
        stage 2 leaves its swing at -6 dBFS.

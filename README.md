@@ -148,9 +148,12 @@ run` and must each fail their row:
 
 The last line of `signoff run` on both configurations is SIGNOFF PASS:
 every row is met at every corner. `signoff/pending` still holds, under keys
-that signoff does not judge, the stretch row that the model misses, two
-listed misses of the project's own tests, and the CPU budget of the CI run,
-which is held with little margin (section 5).
+that signoff does not judge, the stretch row that the model misses and two
+listed misses of the project's own tests. Five attempts on the stretch row
+are recorded in `doc/stretch.rst`. The best, with Cs1 = 6 pF drawn and
+extracted, reads 84.28 dB at tt and 83.95 dB at ss_hot, so the row is not
+out of reach, and the product keeps Cs1 = 3 pF until such a stage 1 has
+passed the whole sign-off.
 
 | Logic row | Limit | Figure |
 |---|---|---|
@@ -239,11 +242,11 @@ every configuration.
 | `rtl/` | The cancellation logic |
 | `model/` | The real-number SystemVerilog model, one block a file (`doc/model.rst`) |
 | `benches/` | ngspice decks, one per figure group, the d_cosim wrapper of the logic, and in `benches/model/` the block runs that parameterise the model |
-| `tools/` | Measurement scripts that benches call after ngspice |
+| `tools/` | Measurement scripts that benches call after ngspice, and the scripts of the sweeps, the datasheet tables and the stretch attempts |
 | `tests/` | Tests of the measurement scripts (pytest) and of the logic (Icarus) |
 | `flow/` | The OpenROAD flow set-up of the logic |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | The datasheet, the model and its sweeps, the review table, failure notes, the first integrator's layout, and the runs through the crossings and a mode change |
+| `doc/` | The datasheet, the model and its sweeps, the review table, failure notes, the first integrator's layout, the attempts on the SNDR stretch row, and the runs through the crossings and a mode change |
 
 ## 5. CPU time
 
