@@ -18,7 +18,8 @@ quantization floor of the cascade at OSR 128, so circuit noise and
 quantization error are about 3.9e-9 and 1.5e-9 of the signal power. For
 84 dB the circuit noise has to fall to about 0.64 of its power at tt.
 
-The noise bench at 70 C (``noise_h``, extracted first integrator, tt) splits
+A run of the noise bench at 70 C on the tree of 174087c at tt
+(``noise_h``, schematic with the extracted first integrator) splits
 the in-band 13.6 uV into 7.0 uV of kT/C, 8.3 uV of OTA1 flicker noise and
 8.2 uV of OTA1 white noise. Both OTA1 parts are referred to the input by
 (1 + Cp/Cs1)^2, with Cp = 1567 fF on each summing node of the extraction
