@@ -148,9 +148,10 @@ run` and must each fail their row:
 
 The last line of `signoff run` on both configurations is SIGNOFF PASS:
 every row is met at every corner. `signoff/pending` still holds, under keys
-that signoff does not judge, the stretch row that the model misses and two
-listed misses of the project's own tests. Five attempts on the stretch row
-are recorded in `doc/stretch.rst`. The best, with Cs1 = 6 pF drawn and
+that signoff does not judge, the stretch row that the model misses, two
+listed misses of the project's own tests, and the CPU budget of the CI run,
+which holds on one machine and not on another (section 5). Five attempts
+on the stretch row are recorded in `doc/stretch.rst`. The best, with Cs1 = 6 pF drawn and
 extracted, reads 84.28 dB at tt and 83.95 dB at ss_hot, so the row is not
 out of reach, and the product keeps Cs1 = 3 pF until such a stage 1 has
 passed the whole sign-off.
@@ -175,7 +176,9 @@ configuration row. They add the datasheet, the sweeps, their tools and
 tests, and an optional argument of `tools/model_bench.py` that the bench
 does not use. They also move the windowed spectrum of `tools/fc_spectrum.py`
 into a function of its own and the file-name tag of the level runs into one
-helper, and the CI run of 93d478f gives every figure unchanged.
+helper, and the CI run of 93d478f gives every figure unchanged. The commits
+after 93d478f add the stretch attempts' tool and documents, and the
+clean-clone CI run of ff0cefa gives every figure unchanged again.
 
 | Configuration | Last line | Checks | Time |
 |---|---|---|---|
@@ -297,3 +300,13 @@ at reltol=1e-3, with breakpoints 0.5 ns apart through the phase switching
 after every CLK edge and 10 ns apart through the supply ramp, and the
 mismatch benches leave gmin stepping out of their operating points
 (firstcascade failures, 2.11, 2.15 and 2.16).
+
+The same benches take about twice that CPU time on a second machine, an
+8-core AMD EPYC. A clean-clone `.ci/run` of commit ff0cefa there, with an empty
+HOME and nothing else running, exited 0 with both configurations SIGNOFF
+PASS and every figure equal to the run of 93d478f (the datasheet tables
+regenerated from it are identical). It took 79.5 minutes and 284.8 CPU
+minutes. Each bench took 1.5 to 2.4 times its CPU time above, for example
+mod_h 120.6 CPU minutes, int1_settle 36.8, mod_l 32.7, startup 25.5 and the
+model 24.0. The 150 CPU minute budget therefore holds only on the faster
+machine, and it stands on the pending list.
