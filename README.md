@@ -151,10 +151,10 @@ every row is met at every corner. `signoff/pending` still holds, under keys
 that signoff does not judge, the stretch row that the model misses, two
 listed misses of the project's own tests, and the CPU budget of the CI run,
 which holds on one machine and not on another (section 5). Five attempts
-on the stretch row are recorded in `doc/stretch.rst`. The best, with Cs1 = 6 pF drawn and
-extracted, reads 84.28 dB at tt and 83.95 dB at ss_hot, so the row is not
-out of reach, and the product keeps Cs1 = 3 pF until such a stage 1 has
-passed the whole sign-off.
+on the stretch row are recorded in `doc/stretch.rst`. The best, with
+Cs1 = 6 pF drawn and extracted, reads 84.28 dB at tt and 83.95 dB at
+ss_hot, so the row is not out of reach, and the product keeps Cs1 = 3 pF
+until such a stage 1 has passed the whole sign-off.
 
 | Logic row | Limit | Figure |
 |---|---|---|
