@@ -72,6 +72,15 @@ def test_lumps_scale_by_area(copy):
     assert "XCLN on0 vcm cap_cmim w=63.22u l=63.22u" in read(copy, "benches/model/ota1.sp")
 
 
+# Ci1 at its own 16 units keeps its 89.4 um lump while Cs1's grows to 63.22 um.
+def test_ci1_lump_follows_ci1(copy):
+    attempt.main([str(copy), "--cs-units", "8", "--ci-units", "16"])
+    ac = read(copy, "benches/ota1_ac.sp")
+    assert "XCSP sump vrefp cap_cmim w=63.22u l=63.22u" in ac
+    assert "XCIP outp sumn cap_cmim w=89.40u l=89.40u" in ac
+    assert "XCIN outn sump cap_cmim w=89.40u l=89.40u" in ac
+
+
 # ==============================================================================
 # OTA1
 # ==============================================================================

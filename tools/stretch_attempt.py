@@ -9,7 +9,7 @@ product tree itself.
     python3 tools/stretch_attempt.py COPY --cs-units 8 --ci-units 32 [--ota-units 8]
 
 Cs1 and Ci1 keep the drawn 750 fF unit and take more of them. The lumped
-stage-1 capacitors of the OTA1 benches follow Cs1. OTA1's main current path
+stage-1 capacitors of the OTA1 benches follow them. OTA1's main current path
 scales from its six units of fc_ota2 to --ota-units.
 """
 
@@ -24,13 +24,14 @@ CS_UNITS = 4
 CI_UNITS = 16
 OTA_UNITS = 6
 
-# The lumps are 3 pF (Cs1) and 12 pF (Ci1) squares, and the OTA noise
-# benches' 3 pF output load stands for the series of Ci1 with Cs1 and Cp.
+# The lumps are 3 pF (Cs1) and 12 pF (Ci1) squares, each following its own
+# capacitor. The OTA noise benches' 3 pF output load stands for the series
+# of Ci1 with Cs1 and Cp and follows Cs1.
 LUMPS = {
-    "benches/ota1_ac.sp": [("XCSP sump vrefp", 44.7), ("XCSN sumn vrefn", 44.7),
-                           ("XCIP outp sumn", 89.4), ("XCIN outn sump", 89.4)],
-    "benches/noise_h.sp": [("XCLP op0 vcm", 44.7), ("XCLN on0 vcm", 44.7)],
-    "benches/model/ota1.sp": [("XCLP op0 vcm", 44.7), ("XCLN on0 vcm", 44.7)],
+    "benches/ota1_ac.sp": [("XCSP sump vrefp", 44.7, "cs"), ("XCSN sumn vrefn", 44.7, "cs"),
+                           ("XCIP outp sumn", 89.4, "ci"), ("XCIN outn sump", 89.4, "ci")],
+    "benches/noise_h.sp": [("XCLP op0 vcm", 44.7, "cs"), ("XCLN on0 vcm", 44.7, "cs")],
+    "benches/model/ota1.sp": [("XCLP op0 vcm", 44.7, "cs"), ("XCLN on0 vcm", 44.7, "cs")],
 }
 
 # OTA1 devices that carry the tail, branch and folding currents; the VIC
@@ -81,14 +82,14 @@ def resize_network(root, cs_units, ci_units):
     text = text.replace(f"* Ci1, {CI_UNITS} x 750 fF", f"* Ci1, {ci_units} x 750 fF")
     write(root, "ip/fc_sc1.spice", text)
 
-    side = math.sqrt(cs_units / CS_UNITS)
+    side = {"cs": math.sqrt(cs_units / CS_UNITS), "ci": math.sqrt(ci_units / CI_UNITS)}
     for path, lumps in LUMPS.items():
         text = read(root, path)
-        for head, width in lumps:
+        for head, width, follows in lumps:
             old = f"{head} cap_cmim w={width}u l={width}u"
             if old not in text:
                 raise AttemptError(f"{path}: no line '{old}'")
-            new_width = f"{width * side:.2f}u"
+            new_width = f"{width * side[follows]:.2f}u"
             text = text.replace(old, f"{head} cap_cmim w={new_width} l={new_width}")
         write(root, path, text)
 
