@@ -152,9 +152,10 @@ falls below its 86 dB stretch row at ss_cold and ff_cold (firstcascade
 failures, section 5).
 
 The model runs that stopped did so in the coefficient transient of the
-block runs (``benches/model/coefficients.sp``) with a timestep too small
-during reset. It stopped at ff_cold on the unchanged schematic too, and it
-completes at every corner on the extracted integrator in CI.
+block runs (``benches/model/coefficients.sp``) with a timestep too small,
+in a reset clock or, on the unchanged schematic at ff_cold, in the first
+clock after reset (firstcascade failures, section 5.3). It completes at
+every corner on the extracted integrator in CI.
 
 3. Attempt 2 drawn
 ==================

@@ -149,8 +149,10 @@ run` and must each fail their row:
 The last line of `signoff run` on both configurations is SIGNOFF PASS:
 every row is met at every corner. `signoff/pending` still holds, under keys
 that signoff does not judge, the stretch row that the model misses, two
-listed misses of the project's own tests, and the CPU budget of the CI run,
-which holds on one machine and not on another (section 5). Five attempts
+listed misses of the project's own tests, the CPU budget of the CI run,
+which holds on one machine and not on another (section 5), and a stop of the
+model's coefficient transient on the all-schematic netlists at ff_cold,
+outside the sign-off (firstcascade failures, 5.3). Five attempts
 on the stretch row are recorded in `doc/stretch.rst`. The best, with
 Cs1 = 6 pF drawn and extracted, reads 84.28 dB at tt and 83.95 dB at
 ss_hot, so the row is not out of reach, and the product keeps Cs1 = 3 pF
