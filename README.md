@@ -231,7 +231,8 @@ command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 93d478f with an empty HOME, building included (`/usr/bin/time`), and printed
 the DC figures, the power and the agreement rows at tt, the same as in the
 CI run (weighted mean 0.29906 FS, error 0.108 %, 231.7 uW, agree_pct
-0.012 %).
+0.012 %). In a fresh clone of cca0727 on the second machine of section 5
+it took 22.9 CPU minutes and 22.7 minutes and printed the same figures.
 
 CI (`.ci/run`) installs what it uses, builds the layout, its extraction, the
 co-simulation model of the logic and the real-number model (`make all`),
@@ -310,5 +311,8 @@ PASS and every figure equal to the run of 93d478f (the datasheet tables
 regenerated from it are identical). It took 79.5 minutes and 284.8 CPU
 minutes. Each bench took 1.5 to 2.4 times its CPU time above, for example
 mod_h 120.6 CPU minutes, int1_settle 36.8, mod_l 32.7, startup 25.5 and the
-model 24.0. The 150 CPU minute budget therefore holds only on the faster
-machine, and it stands on the pending list.
+model 24.0. A second clean-clone run there, of commit cca0727, exited 0
+with the same verdicts and figures in 61.3 minutes and 223.6 CPU minutes
+(mod_h 100.3, mod_l 27.1, int1_settle 24.5). The 150 CPU minute budget
+therefore holds only on the faster machine, and it stands on the pending
+list.
