@@ -102,8 +102,8 @@ EC02 c02 c01 on0 vcm 0.5
 LC0  c02 cmf0 1e12
 
 * output load as in the integrating phase
-XCLP op0 vcm cap_cmim w=44.7u l=44.7u
-XCLN on0 vcm cap_cmim w=44.7u l=44.7u
+XCLP op0 vcm cap_cmim w=63.22u l=63.22u
+XCLN on0 vcm cap_cmim w=63.22u l=63.22u
 
 .nodeset v(outp)=0.6 v(outn)=0.6 v(sump)=0.6 v(sumn)=0.6 v(cmfb)=0.45
 .nodeset v(op0)=0.6 v(on0)=0.6 v(inp0)=0.6 v(inn0)=0.6 v(cmf0)=0.45

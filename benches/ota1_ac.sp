@@ -43,13 +43,13 @@ VPRN xn outn dc 0 ac 0
 IPRP 0  xp   dc 0 ac 0
 IPRN 0  xn   dc 0 ac 0
 
-* Cs1 with its bottom plates on the references, 3 pF
-XCSP sump vrefp cap_cmim w=44.7u l=44.7u
-XCSN sumn vrefn cap_cmim w=44.7u l=44.7u
+* Cs1 with its bottom plates on the references, 6 pF
+XCSP sump vrefp cap_cmim w=63.22u l=63.22u
+XCSN sumn vrefn cap_cmim w=63.22u l=63.22u
 
-* Ci1 across the OTA, 12 pF
-XCIP outp sumn cap_cmim w=89.4u l=89.4u
-XCIN outn sump cap_cmim w=89.4u l=89.4u
+* Ci1 across the OTA, 24 pF
+XCIP outp sumn cap_cmim w=126.43u l=126.43u
+XCIN outn sump cap_cmim w=126.43u l=126.43u
 
 * stage-2 sampling capacitor C2v, 400 fF
 XC2P outp vcm cap_cmim w=16.3u l=16.3u

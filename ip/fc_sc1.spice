@@ -60,29 +60,29 @@ XSWSP  TOPP  SUMN  P2  P2B  VDD VSS fc_sc1_swmid
 XSWPP  VREFP BOTP  DP  DPB  VDD VSS fc_sc1_swrefp
 XSWNP  VREFN BOTP  DN  DNB  VDD VSS fc_sc1_swrefn
 
-* Cs1, 4 x 750 fF
-XCSP1  TOPP BOTP cap_cmim w=22.31u l=22.31u         $ 750 fF unit of the common-centroid array
-XCSP2  TOPP BOTP cap_cmim w=22.31u l=22.31u         $ unit
-XCSP3  TOPP BOTP cap_cmim w=22.31u l=22.31u         $ unit
-XCSP4  TOPP BOTP cap_cmim w=22.31u l=22.31u         $ unit
+* Cs1, 4 x 1.5 pF
+XCSP1  TOPP BOTP cap_cmim w=31.55u l=31.55u         $ 1.5 pF unit of the common-centroid array
+XCSP2  TOPP BOTP cap_cmim w=31.55u l=31.55u         $ unit
+XCSP3  TOPP BOTP cap_cmim w=31.55u l=31.55u         $ unit
+XCSP4  TOPP BOTP cap_cmim w=31.55u l=31.55u         $ unit
 
-* Ci1, 16 x 750 fF
-XCIP1  SUMN OUTP cap_cmim w=22.31u l=22.31u         $ unit, a1 = 4/16
-XCIP2  SUMN OUTP cap_cmim w=22.31u l=22.31u         $ unit
-XCIP3  SUMN OUTP cap_cmim w=22.31u l=22.31u         $ unit
-XCIP4  SUMN OUTP cap_cmim w=22.31u l=22.31u         $ unit
-XCIP5  SUMN OUTP cap_cmim w=22.31u l=22.31u         $ unit
-XCIP6  SUMN OUTP cap_cmim w=22.31u l=22.31u         $ unit
-XCIP7  SUMN OUTP cap_cmim w=22.31u l=22.31u         $ unit
-XCIP8  SUMN OUTP cap_cmim w=22.31u l=22.31u         $ unit
-XCIP9  SUMN OUTP cap_cmim w=22.31u l=22.31u         $ unit
-XCIP10 SUMN OUTP cap_cmim w=22.31u l=22.31u         $ unit
-XCIP11 SUMN OUTP cap_cmim w=22.31u l=22.31u         $ unit
-XCIP12 SUMN OUTP cap_cmim w=22.31u l=22.31u         $ unit
-XCIP13 SUMN OUTP cap_cmim w=22.31u l=22.31u         $ unit
-XCIP14 SUMN OUTP cap_cmim w=22.31u l=22.31u         $ unit
-XCIP15 SUMN OUTP cap_cmim w=22.31u l=22.31u         $ unit
-XCIP16 SUMN OUTP cap_cmim w=22.31u l=22.31u         $ unit
+* Ci1, 16 x 1.5 pF
+XCIP1  SUMN OUTP cap_cmim w=31.55u l=31.55u         $ unit, a1 = 4/16
+XCIP2  SUMN OUTP cap_cmim w=31.55u l=31.55u         $ unit
+XCIP3  SUMN OUTP cap_cmim w=31.55u l=31.55u         $ unit
+XCIP4  SUMN OUTP cap_cmim w=31.55u l=31.55u         $ unit
+XCIP5  SUMN OUTP cap_cmim w=31.55u l=31.55u         $ unit
+XCIP6  SUMN OUTP cap_cmim w=31.55u l=31.55u         $ unit
+XCIP7  SUMN OUTP cap_cmim w=31.55u l=31.55u         $ unit
+XCIP8  SUMN OUTP cap_cmim w=31.55u l=31.55u         $ unit
+XCIP9  SUMN OUTP cap_cmim w=31.55u l=31.55u         $ unit
+XCIP10 SUMN OUTP cap_cmim w=31.55u l=31.55u         $ unit
+XCIP11 SUMN OUTP cap_cmim w=31.55u l=31.55u         $ unit
+XCIP12 SUMN OUTP cap_cmim w=31.55u l=31.55u         $ unit
+XCIP13 SUMN OUTP cap_cmim w=31.55u l=31.55u         $ unit
+XCIP14 SUMN OUTP cap_cmim w=31.55u l=31.55u         $ unit
+XCIP15 SUMN OUTP cap_cmim w=31.55u l=31.55u         $ unit
+XCIP16 SUMN OUTP cap_cmim w=31.55u l=31.55u         $ unit
 
 * reset
 XSWRP  SUMN  OUTP  RST RSTB VDD VSS fc_sc1_swmid
@@ -100,29 +100,29 @@ XSWSN  TOPN  SUMP  P2  P2B  VDD VSS fc_sc1_swmid
 XSWPN  VREFP BOTN  DN  DNB  VDD VSS fc_sc1_swrefp
 XSWNN  VREFN BOTN  DP  DPB  VDD VSS fc_sc1_swrefn
 
-* Cs1, 4 x 750 fF
-XCSN1  TOPN BOTN cap_cmim w=22.31u l=22.31u         $ unit
-XCSN2  TOPN BOTN cap_cmim w=22.31u l=22.31u         $ unit
-XCSN3  TOPN BOTN cap_cmim w=22.31u l=22.31u         $ unit
-XCSN4  TOPN BOTN cap_cmim w=22.31u l=22.31u         $ unit
+* Cs1, 4 x 1.5 pF
+XCSN1  TOPN BOTN cap_cmim w=31.55u l=31.55u         $ unit
+XCSN2  TOPN BOTN cap_cmim w=31.55u l=31.55u         $ unit
+XCSN3  TOPN BOTN cap_cmim w=31.55u l=31.55u         $ unit
+XCSN4  TOPN BOTN cap_cmim w=31.55u l=31.55u         $ unit
 
-* Ci1, 16 x 750 fF
-XCIN1  SUMP OUTN cap_cmim w=22.31u l=22.31u         $ unit
-XCIN2  SUMP OUTN cap_cmim w=22.31u l=22.31u         $ unit
-XCIN3  SUMP OUTN cap_cmim w=22.31u l=22.31u         $ unit
-XCIN4  SUMP OUTN cap_cmim w=22.31u l=22.31u         $ unit
-XCIN5  SUMP OUTN cap_cmim w=22.31u l=22.31u         $ unit
-XCIN6  SUMP OUTN cap_cmim w=22.31u l=22.31u         $ unit
-XCIN7  SUMP OUTN cap_cmim w=22.31u l=22.31u         $ unit
-XCIN8  SUMP OUTN cap_cmim w=22.31u l=22.31u         $ unit
-XCIN9  SUMP OUTN cap_cmim w=22.31u l=22.31u         $ unit
-XCIN10 SUMP OUTN cap_cmim w=22.31u l=22.31u         $ unit
-XCIN11 SUMP OUTN cap_cmim w=22.31u l=22.31u         $ unit
-XCIN12 SUMP OUTN cap_cmim w=22.31u l=22.31u         $ unit
-XCIN13 SUMP OUTN cap_cmim w=22.31u l=22.31u         $ unit
-XCIN14 SUMP OUTN cap_cmim w=22.31u l=22.31u         $ unit
-XCIN15 SUMP OUTN cap_cmim w=22.31u l=22.31u         $ unit
-XCIN16 SUMP OUTN cap_cmim w=22.31u l=22.31u         $ unit
+* Ci1, 16 x 1.5 pF
+XCIN1  SUMP OUTN cap_cmim w=31.55u l=31.55u         $ unit
+XCIN2  SUMP OUTN cap_cmim w=31.55u l=31.55u         $ unit
+XCIN3  SUMP OUTN cap_cmim w=31.55u l=31.55u         $ unit
+XCIN4  SUMP OUTN cap_cmim w=31.55u l=31.55u         $ unit
+XCIN5  SUMP OUTN cap_cmim w=31.55u l=31.55u         $ unit
+XCIN6  SUMP OUTN cap_cmim w=31.55u l=31.55u         $ unit
+XCIN7  SUMP OUTN cap_cmim w=31.55u l=31.55u         $ unit
+XCIN8  SUMP OUTN cap_cmim w=31.55u l=31.55u         $ unit
+XCIN9  SUMP OUTN cap_cmim w=31.55u l=31.55u         $ unit
+XCIN10 SUMP OUTN cap_cmim w=31.55u l=31.55u         $ unit
+XCIN11 SUMP OUTN cap_cmim w=31.55u l=31.55u         $ unit
+XCIN12 SUMP OUTN cap_cmim w=31.55u l=31.55u         $ unit
+XCIN13 SUMP OUTN cap_cmim w=31.55u l=31.55u         $ unit
+XCIN14 SUMP OUTN cap_cmim w=31.55u l=31.55u         $ unit
+XCIN15 SUMP OUTN cap_cmim w=31.55u l=31.55u         $ unit
+XCIN16 SUMP OUTN cap_cmim w=31.55u l=31.55u         $ unit
 
 * reset
 XSWRN  SUMP  OUTN  RST RSTB VDD VSS fc_sc1_swmid
@@ -135,7 +135,7 @@ XSWRN  SUMP  OUTN  RST RSTB VDD VSS fc_sc1_swmid
 * sees only the holding pair. They take VCM - VBN in P2.
 
 * holding capacitors
-XCCP1  CMFB OUTP cap_cmim w=8.11u l=8.11u           $ 200 fF a side, small against the 3.3 pF load
+XCCP1  CMFB OUTP cap_cmim w=8.11u l=8.11u           $ 200 fF a side, small against the OTA load
 XCCP2  CMFB OUTP cap_cmim w=8.11u l=8.11u           $ as XCCP1
 XCCN1  CMFB OUTN cap_cmim w=8.11u l=8.11u           $ as XCCP1
 XCCN2  CMFB OUTN cap_cmim w=8.11u l=8.11u           $ as XCCP1

@@ -42,11 +42,11 @@ GRID        = 0.005
 RISER_PITCH = 0.7     # Metal3 risers, 0.3 wide
 LEVEL_PITCH = 0.6     # Metal2 straps, 0.29 wide
 BUS_PITCH   = 1.0     # Metal4 buses, 0.5 wide
-UNIT_W      = 22.31   # 750 fF cap_cmim
+UNIT_W      = 31.55   # 1.5 pF cap_cmim
 SMALL_W     = 8.11    # CMFB capacitors
 PLATE_RIM   = 0.6     # Metal5 beyond MIM in the PCell
-ARRAY_PX    = 29.0
-ARRAY_PY    = 27.0
+ARRAY_PX    = 38.3
+ARRAY_PY    = 36.3
 
 
 def snap(value):
