@@ -48,8 +48,25 @@ module fc_model_tb;
     // Plusargs
     // =========================================================================
 
+    task automatic usage(input int handle);
+        $fdisplay(handle, "usage: fc_model +params=FILE +clocks=N +codes=FILE [options]");
+        $fdisplay(handle, "");
+        $fdisplay(handle, "  +params=FILE        parameter file of tools/model_params.py");
+        $fdisplay(handle, "  +clocks=N           clocks to run after reset");
+        $fdisplay(handle, "  +codes=FILE         output codes, one a line");
+        $fdisplay(handle, "  +noise=0|1          circuit noise off or on (default 0)");
+        $fdisplay(handle, "  +seed=N             seed of the noise sources (default 1)");
+        $fdisplay(handle, "  +input_dc=X         DC input, fraction of full scale");
+        $fdisplay(handle, "  +amplitude_dbfs=A   sine amplitude in dBFS, with +freq_hz");
+        $fdisplay(handle, "  +freq_hz=F          sine frequency in Hz, with +amplitude_dbfs");
+        $fdisplay(handle, "  +input_clocks=N     input set to zero after N clocks");
+        $fdisplay(handle, "  +states=FILE        V1, V2, Y1, Y2 and code of every clock");
+        $fdisplay(handle, "  +noise_dump=FILE    noise samples of every clock");
+        $fdisplay(handle, "  +help               this text");
+    endtask
+
     task automatic fail(input string message);
-        $fdisplay(STDERR, "fc_model: %s", message);
+        $fdisplay(STDERR, "fc_model: %s (+help lists the options)", message);
         $fatal(1, "fc_model: stopped");
     endtask
 
@@ -117,8 +134,16 @@ module fc_model_tb;
         logic   held_y2;
         real    held_noise [4];
 
+        // help, or a bare call, prints the options and stops
+        if ($test$plusargs("help")) begin
+            usage(32'h8000_0001);
+            $finish;
+        end
         params_path = path_arg("params");
-        if (params_path == "") fail("+params=FILE is required");
+        if (params_path == "") begin
+            usage(STDERR);
+            fail("+params=FILE is required");
+        end
         read_file(params_path, message);
         if (message != "") fail(message);
 

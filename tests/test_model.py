@@ -374,6 +374,21 @@ def test_bad_plusargs_stop_the_model(verilated, tmp_path):
         assert "fc_model:" in result.stderr, extra
 
 
+def test_help_prints_usage(verilated, icarus):
+    for command in (verilated, icarus):
+        result = subprocess.run(command + ["+help"], capture_output=True, text=True)
+        assert result.returncode == 0, command
+        assert result.stdout.lstrip().startswith("usage: fc_model"), command
+        assert "+params=FILE" in result.stdout and "+noise_dump=FILE" in result.stdout
+
+
+def test_bare_call_fails_with_usage(verilated):
+    result = subprocess.run(verilated, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "usage: fc_model" in result.stderr
+    assert "+params=FILE is required" in result.stderr
+
+
 def test_icarus_stops_on_a_bad_file(icarus, tmp_path):
     path = garbled_files(tmp_path)["unknown"]
     result = subprocess.run(icarus + [f"+params={path}", "+clocks=10",

@@ -122,3 +122,25 @@ def test_model_error_is_reported(tmp_path):
 def test_figure_that_is_not_finite_is_printed_as_nan():
     lines = model_bench.format_figures({"sndr_h_db": 80.123456, "noise_h_diff_db": math.nan})
     assert lines == ["sndr_h_db = 80.1235", "noise_h_diff_db = nan"]
+
+
+# ==============================================================================
+# Command line
+# ==============================================================================
+
+def test_help_writes_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SystemExit) as stop:
+        model_bench.main(["-h"])
+    assert stop.value.code == 0
+    assert "usage:" in capsys.readouterr().out
+    assert os.listdir(tmp_path) == []
+
+
+def test_run_folder_is_required(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main([]) == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "missing"))
+    assert model_bench.main([]) == 1
+    assert os.listdir(tmp_path) == []

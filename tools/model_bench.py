@@ -11,6 +11,7 @@ with a sinc^3 filter, and a 16384-point Blackman-Harris FFT
 (tools/fc_spectrum.py). A mismatch sample runs mode H at -6 dBFS alone.
 """
 
+import argparse
 import math
 import os
 import subprocess
@@ -189,8 +190,16 @@ def format_figures(figures):
     return lines
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description=__doc__.splitlines()[0],
+        epilog="signoff runs it as the model bench and sets SIGNOFF_DIR (the run folder), "
+               "SIGNOFF_HEADER, SIGNOFF_NETLIST, the corner and SIGNOFF_SEED for a mismatch sample.")
+    parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    if not folder or not os.path.isdir(folder):
+        print("model_bench: SIGNOFF_DIR must name the run folder; signoff sets it", file=sys.stderr)
+        return 1
     sample = bool(os.environ.get("SIGNOFF_SEED", ""))
     try:
         lines = format_figures(measure(folder, sample))
