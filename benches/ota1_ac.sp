@@ -1,4 +1,4 @@
-OTA1 loop gain with its integrating-phase load, mode H
+OTA1 loop gain with the load of either phase, mode H
 * ------------------------------------------------------------------------------
 * ota1_ac.sp    OTA1 loop gain by Tian probe
 * ------------------------------------------------------------------------------
@@ -9,6 +9,8 @@ OTA1 loop gain with its integrating-phase load, mode H
 * 2001. Four AC runs give the differential and common-mode loop gains.
 
 .param modeh = 1
+.param phase = 2
+.param sampling = {phase == 1}
 
 * ==============================================================================
 * Supplies, references and bias
@@ -32,7 +34,7 @@ RIREF vdd   iref  10meg
 XBIAS iref modeh vbn vbp vbpc vbnc vdd 0 fc_bias
 
 * ==============================================================================
-* OTA1 in the integrating phase
+* OTA1 in the integrating phase (2) or the sampling phase (1)
 * ==============================================================================
 
 XOTA sump sumn xp xn cmfb vbn vbp vbpc vbnc vdd 0 fc_ota1
@@ -43,21 +45,26 @@ VPRN xn outn dc 0 ac 0
 IPRP 0  xp   dc 0 ac 0
 IPRN 0  xn   dc 0 ac 0
 
-* Cs1 with its bottom plates on the references, 6 pF
-XCSP sump vrefp cap_cmim w=63.22u l=63.22u
-XCSN sumn vrefn cap_cmim w=63.22u l=63.22u
-
 * Ci1 across the OTA, 24 pF
 XCIP outp sumn cap_cmim w=126.43u l=126.43u
 XCIN outn sump cap_cmim w=126.43u l=126.43u
 
-* stage-2 sampling capacitor C2v, 400 fF
-XC2P outp vcm cap_cmim w=16.3u l=16.3u
-XC2N outn vcm cap_cmim w=16.3u l=16.3u
-
-* switched-capacitor CMFB in its holding phase, 200 fF a side
+* CMFB holding capacitors, 200 fF a side
 XCMP outp cmfb cap_cmim w=11.5u l=11.5u
 XCMN outn cmfb cap_cmim w=11.5u l=11.5u
+
+* In P2 Cs1 hangs from the summing nodes with its bottom plates on the
+* references. In P1 Cs1 leaves the summing nodes, stage 2 samples V1 on C2v
+* and the CMFB refresh capacitors join the holding ones.
+.if (sampling == 0)
+XCSP sump vrefp cap_cmim w=63.22u l=63.22u                  $ Cs1, 6 pF
+XCSN sumn vrefn cap_cmim w=63.22u l=63.22u
+.else
+XC2P outp vcm  cap_cmim w=16.3u l=16.3u                     $ C2v, 400 fF
+XC2N outn vcm  cap_cmim w=16.3u l=16.3u
+XCRP outp cmfb cap_cmim w=8.11u l=8.11u                     $ refresh, 100 fF
+XCRN outn cmfb cap_cmim w=8.11u l=8.11u
+.endif
 
 * Loads of the network. The extracted integrator puts 330 to 410 fF on each
 * summing node and each output. These lumps are lighter, which keeps beta

@@ -1,4 +1,4 @@
-OTA2 loop gain with its integrating-phase load, mode H
+OTA2 loop gain with the load of either phase, mode H
 * ------------------------------------------------------------------------------
 * ota2_ac.sp    OTA2 loop gain by Tian probe
 * ------------------------------------------------------------------------------
@@ -9,6 +9,8 @@ OTA2 loop gain with its integrating-phase load, mode H
 * 2001. Four AC runs give the differential and common-mode loop gains.
 
 .param modeh = 1
+.param phase = 2
+.param sampling = {phase == 1}
 
 * ==============================================================================
 * Supplies, references and bias
@@ -32,7 +34,7 @@ RIREF vdd   iref  10meg
 XBIAS iref modeh vbn vbp vbpc vbnc vdd 0 fc_bias
 
 * ==============================================================================
-* OTA2 in the integrating phase
+* OTA2 in the integrating phase (2) or the sampling phase (1)
 * ==============================================================================
 
 XOTA sump sumn xp xn cmfb vbn vbp vbpc vbnc vdd 0 fc_ota2
@@ -43,21 +45,28 @@ VPRN xn outn dc 0 ac 0
 IPRP 0  xp   dc 0 ac 0
 IPRN 0  xn   dc 0 ac 0
 
-* C2v, C2y and C2f with their bottom plates on VCM and the references
-XC2VP sump vcm   cap_cmim w=16.3u l=16.3u
-XC2VN sumn vcm   cap_cmim w=16.3u l=16.3u
-XC2YP sump vrefn cap_cmim w=8.11u l=8.11u
-XC2YN sumn vrefp cap_cmim w=8.11u l=8.11u
-XC2FP sump vrefp cap_cmim w=8.11u l=8.11u
-XC2FN sumn vrefn cap_cmim w=8.11u l=8.11u
-
 * Ci2 across the OTA, 500 fF
 XCIP outp sumn cap_cmim w=18.2u l=18.2u
 XCIN outn sump cap_cmim w=18.2u l=18.2u
 
-* switched-capacitor CMFB in its holding phase, 100 fF a side
+* CMFB holding capacitors, 100 fF a side
 XCMP outp cmfb cap_cmim w=8.11u l=8.11u
 XCMN outn cmfb cap_cmim w=8.11u l=8.11u
+
+* In P2 C2v, C2y and C2f hang from the summing nodes with their bottom plates
+* on VCM and the references. In P1 their top plates sit on VCM and the CMFB
+* refresh capacitors join the holding ones.
+.if (sampling == 0)
+XC2VP sump vcm   cap_cmim w=16.3u l=16.3u                  $ C2v, 400 fF
+XC2VN sumn vcm   cap_cmim w=16.3u l=16.3u
+XC2YP sump vrefn cap_cmim w=8.11u l=8.11u                  $ C2y, 100 fF
+XC2YN sumn vrefp cap_cmim w=8.11u l=8.11u
+XC2FP sump vrefp cap_cmim w=8.11u l=8.11u                  $ C2f, 100 fF
+XC2FN sumn vrefn cap_cmim w=8.11u l=8.11u
+.else
+XCRP  outp cmfb  cap_cmim w=8.11u l=8.11u                  $ refresh, 100 fF
+XCRN  outn cmfb  cap_cmim w=8.11u l=8.11u
+.endif
 
 * Estimated loads. The summing nodes take wiring and a light share of switch
 * junctions, the pessimistic side for phase margin. The outputs take wiring,

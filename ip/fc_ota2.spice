@@ -4,13 +4,20 @@
 
 * NMOS input pair at VCM, PMOS folding sources and cascodes, NMOS cascodes and
 * sinks. CMFB drives the sinks, which carry their nominal current at VBN.
-* The tail is cascoded from VBNC, so it sees the sink Vds of the VBN replica
-* and keeps its ratio to the sinks in the weak inversion of mode L.
-* One unit of each fc_ota1 device: tail 12 uA, 6 uA in each output branch.
+* One unit of each fc_ota1 device: tail 12 uA, folding sources 14.4 uA,
+* 8.4 uA in each output branch. The folding sources carry 1.2 times the tail,
+* so a fully steered pair still leaves its cascode 2.4 uA.
+*
+* The tail has no cascode, because the pair at VCM leaves it only 0.3 V at
+* ss_hot. Its ratio to the sinks then moves with its Vds, most in mode L, and
+* the CMFB takes up the difference. The tail and the sinks run at 1 uA/um,
+* so their Vdsat stays clear of the Vds that the tail node and the VBNC stack
+* give them.
+*
 * The PMOS units are wide and the degeneration is 25 mV, because fc_ota1's
 * swing at ss_hot and 1.08 V leaves the PMOS pair about 0.31 V.
 *
-* The folding sources carry twice the branch current, so their noise would
+* The folding sources carry most of the branch current, so their noise would
 * outweigh the input pair's. Each is degenerated across an rppd resistor,
 * which cuts its white and flicker current noise. The resistors lie over an
 * n-well tied to VDD, so their body terminal is VDD; on the substrate the body
@@ -23,8 +30,7 @@
 * Tail
 * ==============================================================================
 
-XMT1    TAILS VBN  VSS  VSS sg13_lv_nmos w=6u  l=4u ng=2           $ 12 uA, the sink current density
-XMTC1   TAIL  VBNC TAILS VSS sg13_lv_nmos w=32u l=2u ng=4          $ holds the tail at the sink Vds, so VBN sets it in both modes
+XMT1    TAIL  VBN  VSS  VSS sg13_lv_nmos w=12u l=4u ng=2           $ 12 uA at the sink current density
 
 * ==============================================================================
 * Input pair
@@ -37,10 +43,10 @@ XMIN1   FOLDP INN  TAIL VSS sg13_lv_nmos w=30u l=1u ng=3           $ as XMIP
 * Folding sources
 * ==============================================================================
 
-XMFP1   FOLDP VBP  SRCP VDD sg13_lv_pmos w=192u l=2u ng=16         $ 12 uA, wide for a small Vdsat
-XMFN1   FOLDN VBP  SRCN VDD sg13_lv_pmos w=192u l=2u ng=16         $ as XMFP
-XRFP1   VDD   SRCP VDD  rppd w=1u l=8u                             $ 2.1 kohm, 25 mV of degeneration
-XRFN1   VDD   SRCN VDD  rppd w=1u l=8u                             $ as XRFP
+XMFP1   FOLDP VBP  SRCP VDD sg13_lv_pmos w=230.4u l=2u ng=16       $ 14.4 uA, 1.2 times the tail, wide for a small Vdsat
+XMFN1   FOLDN VBP  SRCN VDD sg13_lv_pmos w=230.4u l=2u ng=16       $ as XMFP
+XRFP1   VDD   SRCP VDD  rppd w=1.2u l=8u                           $ 1.7 kohm, 25 mV of degeneration
+XRFN1   VDD   SRCN VDD  rppd w=1.2u l=8u                           $ as XRFP
 
 * ==============================================================================
 * PMOS cascodes
@@ -53,14 +59,24 @@ XMCN1   OUTN  VBPC FOLDN VDD sg13_lv_pmos w=128u l=1u ng=16        $ as XMCP
 * NMOS cascodes
 * ==============================================================================
 
-XMKP1   OUTP  VBNC SINKP VSS sg13_lv_nmos w=16u l=2u ng=2          $ long for output resistance
-XMKN1   OUTN  VBNC SINKN VSS sg13_lv_nmos w=16u l=2u ng=2          $ as XMKP
+XMKP1   OUTP  VBNC SINKP VSS sg13_lv_nmos w=24u l=2u ng=2          $ long for output resistance, wide for Vdsat at the bottom of the swing
+XMKN1   OUTN  VBNC SINKN VSS sg13_lv_nmos w=24u l=2u ng=2          $ as XMKP
 
 * ==============================================================================
 * Sinks
 * ==============================================================================
 
-XMSP1   SINKP CMFB VSS  VSS sg13_lv_nmos w=3u  l=4u                $ 6 uA at low gm for noise
-XMSN1   SINKN CMFB VSS  VSS sg13_lv_nmos w=3u  l=4u                $ as XMSP
+XMSP1   SINKP CMFB VSS  VSS sg13_lv_nmos w=8.4u l=4u               $ 8.4 uA at 1 uA/um, low gm for noise
+XMSN1   SINKN CMFB VSS  VSS sg13_lv_nmos w=8.4u l=4u               $ as XMSP
+
+* ==============================================================================
+* Compensation
+* ==============================================================================
+
+* In P1 the input capacitors leave the summing nodes, so the loop crosses
+* over near the folding nodes' pole. Two capacitors across the outputs, one
+* each way round for equal plate parasitics, load the differential loop alone.
+XCCP1   OUTP  OUTN  cap_cmim w=6.5u l=6.5u                     $ 63 fF, 0.25 pF of differential load a side with XCCN1
+XCCN1   OUTN  OUTP  cap_cmim w=6.5u l=6.5u                     $ as XCCP1
 
 .ends fc_ota2

@@ -325,7 +325,7 @@ OTA_PORTS = ["INP", "INN", "OUTP", "OUTN", "CMFB", "VBN", "VBP", "VBPC", "VBNC",
 # missing here takes a bus at the bottom of the channel.
 OTA_BUSES = ["VDD", "VBP", "VBPC", "SRCP", "SRCN", "FOLDP", "FOLDN", "OUTP", "OUTN", "GKP", "GKN",
              "CMFB", "SINKP", "SINKN", "VBNC", "VIC", "DIN", "DIP", "VSS", "INP", "TAIL", "INN",
-             "VBN", "TAILS"]
+             "VBN"]
 
 # Devices of fc_ota1, row by row from the left. Each column holds the
 # devices listed under it, x offsets in um. The input pair's halves are
@@ -334,31 +334,36 @@ OTA_BUSES = ["VDD", "VBP", "VBPC", "SRCP", "SRCN", "FOLDP", "FOLDN", "OUTP", "OU
 OTA_COLUMNS = [
     # row  devices: name, kind, w, l, ng, offset, d, g, s
     ("p", [("XMCP1",  "pmos",  768, 1,   96,  0.0, "OUTP",  "VBPC",  "FOLDP")]),
-    ("p", [("XMFP1",  "pmos", 1152, 2,   96,  0.0, "FOLDP", "VBP",   "SRCP")]),
+    ("p", [("XMFP1",  "pmos", 1382.4, 2, 96,  0.0, "FOLDP", "VBP",   "SRCP")]),
     ("p", [("XMLP1",  "pmos",   32, 2,    4,  0.0, "GKP",   "VBP",   "SRCP"),
            ("XMDP1",  "pmos",   16, 2,    4, 12.0, "VIC",   "VBP",   "SRCP")]),
-    ("p", [("XRFP1",  "rppd",    6, 8,    1,  0.0, "SRCP",  None,    "VDD")]),
-    ("p", [("XRFN1",  "rppd",    6, 8,    1,  0.0, "SRCN",  None,    "VDD")]),
+    ("p", [("XRFP1",  "rppd",  7.2, 8,    1,  0.0, "SRCP",  None,    "VDD")]),
+    ("p", [("XRFN1",  "rppd",  7.2, 8,    1,  0.0, "SRCN",  None,    "VDD")]),
     ("p", [("XMDN1",  "pmos",   16, 2,    4,  0.0, "VIC",   "VBP",   "SRCN"),
            ("XMLN1",  "pmos",   32, 2,    4, 12.0, "GKN",   "VBP",   "SRCN")]),
-    ("p", [("XMFN1",  "pmos", 1152, 2,   96,  0.0, "FOLDN", "VBP",   "SRCN")]),
+    ("p", [("XMFN1",  "pmos", 1382.4, 2, 96,  0.0, "FOLDN", "VBP",   "SRCN")]),
     ("p", [("XMCN1",  "pmos",  768, 1,   96,  0.0, "OUTN",  "VBPC",  "FOLDN")]),
-    ("n", [("XMSP1",  "nmos",   18, 4,    6,  0.0, "SINKP", "CMFB",  "VSS")]),
+    ("n", [("XMSP1",  "nmos", 50.4, 4,    6,  0.0, "SINKP", "CMFB",  "VSS")]),
     ("n", [("XMBP1",  "nmos",    6, 4,    1,  0.0, "GKP",   "SINKP", "VSS")]),
-    ("n", [("XMKP1",  "nmos",   96, 2,   12,  0.0, "OUTP",  "GKP",   "SINKP")]),
+    ("n", [("XMKP1",  "nmos",  192, 2,   12,  0.0, "OUTP",  "GKP",   "SINKP")]),
     ("n", [("XMICN1", "nmos",   96, 1,   12,  0.0, "FOLDP", "VIC",   "DIP")]),
-    ("n", [("XMT1",   "nmos",   36, 4,   12,  0.0, "TAILS", "VBN",   "VSS")]),
+    ("n", [("XMT1",   "nmos",   72, 4,   12,  0.0, "TAIL",  "VBN",   "VSS")]),
     ("n", [("XMIP1A", "nmos",   90, 1,    9,  0.0, "DIN",   "INP",   "TAIL"),
            ("XMIN1A", "nmos",   90, 1,    9, 15.5, "DIP",   "INN",   "TAIL"),
            ("XMIN1B", "nmos",   90, 1,    9, 31.0, "DIP",   "INN",   "TAIL"),
            ("XMIP1B", "nmos",   90, 1,    9, 46.5, "DIN",   "INP",   "TAIL")]),
-    ("n", [("XMD1",   "nmos",  0.5, 0.5,  1,  0.0, "VIC",   "VIC",   "TAIL")]),
-    ("n", [("XMTC1",  "nmos",  192, 2,   24,  0.0, "TAIL",  "VBNC",  "TAILS")]),
+    ("n", [("XMD1",   "nmos",  0.3, 0.5,  1,  0.0, "VIC",   "VIC",   "TAIL")]),
     ("n", [("XMICP1", "nmos",   96, 1,   12,  0.0, "FOLDN", "VIC",   "DIN")]),
-    ("n", [("XMKN1",  "nmos",   96, 2,   12,  0.0, "OUTN",  "GKN",   "SINKN")]),
+    ("n", [("XMKN1",  "nmos",  192, 2,   12,  0.0, "OUTN",  "GKN",   "SINKN")]),
     ("n", [("XMBN1",  "nmos",    6, 4,    1,  0.0, "GKN",   "SINKN", "VSS")]),
-    ("n", [("XMSN1",  "nmos",   18, 4,    6,  0.0, "SINKN", "CMFB",  "VSS")]),
+    ("n", [("XMSN1",  "nmos", 50.4, 4,    6,  0.0, "SINKN", "CMFB",  "VSS")]),
 ]
+
+# Compensation capacitors above the n-well tie, one each way round between
+# the outputs: top plate, bottom plate
+OTA_CAP_W   = 20.0
+OTA_CAPS    = [("OUTP", "OUTN"), ("OUTN", "OUTP")]
+OTA_CAP_GAP = 8.0
 
 
 def device_of(layout, kind, w, l, ng):
@@ -399,7 +404,6 @@ def build_ota(layout, labels=True):
     n_width = sum(column_width(group) + 1.5 for group in n_groups)
     x_n = columns(d, channel, snap(max(4.0, (4.0 + x_p - n_width) / 2)), n_groups, gap=1.5)
     right = max(x_p, x_n) + 1.0
-    channel.draw(OTA_PORTS)
 
     # wells and ties, clear of the deepest strap levels
     p_top = max(device.height + 0.55 + LEVEL_PITCH * (len(straps(devices, ("d", "s", "b"))) - 1)
@@ -408,6 +412,22 @@ def build_ota(layout, labels=True):
     ntap_y = p_base + p_top + 1.2
     ptap_y = n_base - 0.40 - n_levels * LEVEL_PITCH - 1.0
     well_and_ties(d, channel, right, p_base, ntap_y, ptap_y, 2.0)
+
+    # compensation capacitors, wired down over the PMOS row on Metal5 and TopMetal2
+    cap = Device(layout, "cmim", w=f"{OTA_CAP_W}u", l=f"{OTA_CAP_W}u")
+    plate = OTA_CAP_W + 2 * PLATE_RIM
+    tops, bottoms = {}, {}
+    x, y = 4.0, snap(ntap_y + 3.0)
+    for top_net, bottom_net in OTA_CAPS:
+        d.place(cap.cell, x + PLATE_RIM, y + PLATE_RIM)
+        top_x, bottom_x = x + plate / 2, x + plate + 1.2
+        middle = unit_wiring(d, channel, x, y, OTA_CAP_W, top_x, bottom_x, top_net, bottom_net)
+        tops[(top_net, top_x)] = middle
+        bottoms[(bottom_net, bottom_x)] = middle
+        x += plate + OTA_CAP_GAP
+    lines(d, channel, tops, bottoms)
+    channel.draw(OTA_PORTS)
+
     if labels:
         label_ports(d, channel, OTA_PORTS)
     return cell, channel, right
