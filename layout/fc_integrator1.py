@@ -344,7 +344,7 @@ OTA_COLUMNS = [
     ("p", [("XMFN1",  "pmos", 1382.4, 2, 96,  0.0, "FOLDN", "VBP",   "SRCN")]),
     ("p", [("XMCN1",  "pmos",  768, 1,   96,  0.0, "OUTN",  "VBPC",  "FOLDN")]),
     ("n", [("XMSP1",  "nmos", 50.4, 4,    6,  0.0, "SINKP", "CMFB",  "VSS")]),
-    ("n", [("XMBP1",  "nmos",    6, 4,    1,  0.0, "GKP",   "SINKP", "VSS")]),
+    ("n", [("XMBP1",  "nmos",    7, 4,    1,  0.0, "GKP",   "SINKP", "VSS")]),
     ("n", [("XMKP1",  "nmos",  192, 2,   12,  0.0, "OUTP",  "GKP",   "SINKP")]),
     ("n", [("XMICN1", "nmos",   96, 1,   12,  0.0, "FOLDP", "VIC",   "DIP")]),
     ("n", [("XMT1",   "nmos",   72, 4,   12,  0.0, "TAIL",  "VBN",   "VSS")]),
@@ -352,10 +352,10 @@ OTA_COLUMNS = [
            ("XMIN1A", "nmos",   90, 1,    9, 15.5, "DIP",   "INN",   "TAIL"),
            ("XMIN1B", "nmos",   90, 1,    9, 31.0, "DIP",   "INN",   "TAIL"),
            ("XMIP1B", "nmos",   90, 1,    9, 46.5, "DIN",   "INP",   "TAIL")]),
-    ("n", [("XMD1",   "nmos",  0.3, 0.5,  1,  0.0, "VIC",   "VIC",   "TAIL")]),
+    ("n", [("XMD1",   "nmos",  0.3, 0.3,  1,  0.0, "VIC",   "VIC",   "TAIL")]),
     ("n", [("XMICP1", "nmos",   96, 1,   12,  0.0, "FOLDN", "VIC",   "DIN")]),
     ("n", [("XMKN1",  "nmos",  192, 2,   12,  0.0, "OUTN",  "GKN",   "SINKN")]),
-    ("n", [("XMBN1",  "nmos",    6, 4,    1,  0.0, "GKN",   "SINKN", "VSS")]),
+    ("n", [("XMBN1",  "nmos",    7, 4,    1,  0.0, "GKN",   "SINKN", "VSS")]),
     ("n", [("XMSN1",  "nmos", 50.4, 4,    6,  0.0, "SINKN", "CMFB",  "VSS")]),
 ]
 
