@@ -15,9 +15,9 @@ LAYOUT  := build/layout/fc_integrator1.gds
 DRAWN   := fc_integrator1 fc_ota1 fc_sc1
 MERGED  := $(foreach cell,$(DRAWN),build/merged/$(cell).spice)
 KITLAY  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CROSSED := clockgen comparator dacdrive ota1_ac ota2_ac int1_settle startup \
+CROSSED := clockgen comparator dacdrive ota1_ac ota2_ac ota_headroom int1_settle startup \
            sw_ron noise_h sc2_ratio ota1_offset
-CORNERS := x_ss_cold,x_ff_hot,x_ss_bcs,x_ff_wcs
+CORNERS := x_ss_cold,x_ff_hot,x_fs_hot,x_ss_bcs,x_ff_wcs
 
 .PHONY: all cosim model layout extract run test signoff crossings mode_change sweeps datasheet picture clean
 

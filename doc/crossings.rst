@@ -36,6 +36,11 @@ lists them.
      - 1.08 V
      - 70 C
      - typical
+   * - x_fs_hot
+     - fs
+     - 1.08 V
+     - 70 C
+     - typical
    * - x_ss_bcs
      - ss
      - 1.08 V
@@ -210,3 +215,37 @@ gain boost reached 0.032 % at x_ff_hot. The switch resistance depends on the
 transistors and the supply alone, so x_ss_cold reads the same 906 ohm as
 ss_cold, and the clock gap at x_ff_wcs (2.17 ns) equals that at ff_cold,
 because no passive enters the delay chains.
+
+4. Headroom
+===========
+
+The headroom row (``ota_headroom.headroom_mv``, at least 0 mV, both modes)
+was added later, with the corner x_fs_hot, and was run alone at x_ff_hot
+and x_fs_hot with the circuits of commit 4f4d113 (OTA1 extracted, as in
+sign-off). The table below gives the figures in mV with the device that
+sets each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 22 20 22
+
+   * - Corner
+     - Mode H
+     - Worst device
+     - Mode L
+     - Worst device
+   * - x_ff_hot
+     - 3.5
+     - OTA1 XMSN1
+     - -56.7
+     - OTA1 XMSP1
+   * - x_fs_hot
+     - 13.5
+     - OTA1 XMFN1
+     - -42.2
+     - OTA1 XMSN1
+
+Mode H holds at both crossings. In mode L the boosters of OTA1 hold the
+sinks' Vds at about 80 mV, under their Vdsat of about 130 mV, so the row is
+missed there (firstcascade failures, 6.8). The other rows have not been run
+at x_fs_hot.

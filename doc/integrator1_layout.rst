@@ -53,9 +53,9 @@ The table below gives the sizes, from the GDS bounding boxes.
 =================  ==========  ===========  ==========
 Cell               Width, um   Height, um   Area, mm2
 =================  ==========  ===========  ==========
-fc_integrator1     807.4       280.6        0.227
-fc_sc1             449.5       217.8        0.098
-fc_ota1            798.3       58.8         0.047
+fc_integrator1     809.8       361.1        0.292
+fc_sc1             561.1       273.6        0.153
+fc_ota1            800.7       83.6         0.067
 =================  ==========  ===========  ==========
 
 The layout is kept regular rather than compact. The capacitor array with
@@ -78,26 +78,30 @@ The devices of OTA1 are listed below, each row from the left.
 Device           Row   w, um      l, um      Fingers  Nets (d, g, s)
 ===============  ====  =========  =========  =======  ======================
 XMCP1            PMOS  768        1          96       OUTP, VBPC, FOLDP
-XMFP1            PMOS  1152       2          96       FOLDP, VBP, SRCP
+XMFP1            PMOS  1382.4     2          96       FOLDP, VBP, SRCP
 XMLP1, XMDP1     PMOS  32, 16     2          4        GKP, VIC; VBP; SRCP
-XRFP1, XRFN1     PMOS  6          8          rppd     VDD to SRCP, SRCN
+XRFP1, XRFN1     PMOS  7.2        8          rppd     VDD to SRCP, SRCN
 XMDN1, XMLN1     PMOS  16, 32     2          4        VIC, GKN; VBP; SRCN
-XMFN1            PMOS  1152       2          96       FOLDN, VBP, SRCN
+XMFN1            PMOS  1382.4     2          96       FOLDN, VBP, SRCN
 XMCN1            PMOS  768        1          96       OUTN, VBPC, FOLDN
-XMSP1            NMOS  18         4          6        SINKP, CMFB, VSS
-XMBP1            NMOS  6          4          1        GKP, SINKP, VSS
-XMKP1            NMOS  96         2          12       OUTP, GKP, SINKP
+XMSP1            NMOS  50.4       4          6        SINKP, CMFB, VSS
+XMBP1            NMOS  7          4          1        GKP, SINKP, VSS
+XMKP1            NMOS  192        2          12       OUTP, GKP, SINKP
 XMICN1           NMOS  96         1          12       FOLDP, VIC, DIP
-XMT1             NMOS  36         4          12       TAILS, VBN, VSS
+XMT1             NMOS  72         4          12       TAIL, VBN, VSS
 XMIP1A, XMIP1B   NMOS  90         1          9        DIN, INP, TAIL
 XMIN1A, XMIN1B   NMOS  90         1          9        DIP, INN, TAIL
-XMD1             NMOS  0.5        0.5        1        VIC, VIC, TAIL
-XMTC1            NMOS  192        2          24       TAIL, VBNC, TAILS
+XMD1             NMOS  0.3        0.3        1        VIC, VIC, TAIL
 XMICP1           NMOS  96         1          12       FOLDN, VIC, DIN
-XMKN1            NMOS  96         2          12       OUTN, GKN, SINKN
-XMBN1            NMOS  6          4          1        GKN, SINKN, VSS
-XMSN1            NMOS  18         4          6        SINKN, CMFB, VSS
+XMKN1            NMOS  192        2          12       OUTN, GKN, SINKN
+XMBN1            NMOS  7          4          1        GKN, SINKN, VSS
+XMSN1            NMOS  50.4       4          6        SINKN, CMFB, VSS
 ===============  ====  =========  =========  =======  ======================
+
+The compensation capacitors XCCP1 and XCCN1 (cap_cmim, 20 um square, 0.6 pF
+each) lie above the PMOS row's n-well tie, one with its top plate on OUTP
+and one on OUTN. Their top plates reach the output buses on TopMetal2 and
+their bottom plates on Metal5, both passing over the PMOS row.
 
 The four halves of the input pair share one column, in the order XMIP1A,
 XMIN1A, XMIN1B, XMIP1B, with one TAIL strap. The PMOS row's n-well tie and

@@ -36,7 +36,7 @@ LUMPS = {
 
 # OTA1 devices that carry the tail, branch and folding currents; the VIC
 # feed and the boosters keep their own currents.
-OTA_DEVICES = ("XMT1", "XMTC1", "XMIP1A", "XMIP1B", "XMIN1A", "XMIN1B", "XMICP1", "XMICN1",
+OTA_DEVICES = ("XMT1", "XMIP1A", "XMIP1B", "XMIN1A", "XMIN1B", "XMICP1", "XMICN1",
                "XMFP1", "XMFN1", "XMCP1", "XMCN1", "XMKP1", "XMKN1", "XMSP1", "XMSN1")
 OTA_RESISTORS = ("XRFP1", "XRFN1")
 
