@@ -90,8 +90,5 @@ EC2H1 c2h1  vbn   oup2h vcm 0.5
 EC2H2 c2h2  c2h1  oun2h vcm 0.5
 LC2H  c2h2  cmf2h 1e12
 
-.nodeset v(oup1l)=0.45 v(oun1l)=0.75 v(oup1m)=0.6 v(oun1m)=0.6 v(oup1h)=0.75 v(oun1h)=0.45
-.nodeset v(oup2l)=0.45 v(oun2l)=0.75 v(oup2m)=0.6 v(oun2m)=0.6 v(oup2h)=0.75 v(oun2h)=0.45
-.nodeset v(cmf1l)=0.45 v(cmf1m)=0.45 v(cmf1h)=0.45 v(cmf2l)=0.45 v(cmf2m)=0.45 v(cmf2h)=0.45
 
 .end

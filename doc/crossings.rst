@@ -216,36 +216,73 @@ transistors and the supply alone, so x_ss_cold reads the same 906 ohm as
 ss_cold, and the clock gap at x_ff_wcs (2.17 ns) equals that at ff_cold,
 because no passive enters the delay chains.
 
-4. Headroom
-===========
+4. Headroom and the sampling phase
+==================================
 
-The headroom row (``ota_headroom.headroom_mv``, at least 0 mV, both modes)
-was added later, with the corner x_fs_hot, and was run alone at x_ff_hot
-and x_fs_hot with the circuits of commit 4f4d113 (OTA1 extracted, as in
-sign-off). The table below gives the figures in mV with the device that
-sets each.
+The headroom row (``ota_headroom.headroom_mv``, at least 0 mV, both modes),
+the P1 rows and the mode L gain row of OTA1 were added later, with the
+corner x_fs_hot. The AC benches and the headroom bench were run alone at the
+five crossings with the circuits of commit 4f4d113 (OTA1 extracted, as in
+sign-off). The table below gives the worst figure of each row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 20 22 20 22
+   :widths: 30 12 12 12 12 12 12
 
-   * - Corner
-     - Mode H
-     - Worst device
-     - Mode L
-     - Worst device
-   * - x_ff_hot
+   * - Row
+     - Limit
+     - x_ss_cold
+     - x_ff_hot
+     - x_fs_hot
+     - x_ss_bcs
+     - x_ff_wcs
+   * - pm_ota1_p1, mode H (deg)
+     - >= 55
+     - 58.6
+     - 61.1
+     - 61.0
+     - 59.8
+     - 59.9
+   * - pm_ota2_p1, mode H (deg)
+     - >= 55
+     - 62.1
+     - 64.8
+     - 64.9
+     - 64.0
+     - 62.1
+   * - gain_ota1 (dB)
+     - >= 70
+     - 77.5
+     - 74.2
+     - 73.4
+     - 72.8
+     - 85.2
+   * - gain_ota1_l (dB)
+     - >= 70
+     - 95.7
+     - 69.9, missed
+     - 78.4
+     - 85.8
+     - 95.2
+   * - ota_headroom, mode H (mV)
+     - >= 0
+     - 11.7
      - 3.5
-     - OTA1 XMSN1
-     - -56.7
-     - OTA1 XMSP1
-   * - x_fs_hot
      - 13.5
-     - OTA1 XMFN1
-     - -42.2
-     - OTA1 XMSN1
+     - 10.6
+     - 15.4
+   * - ota_headroom, mode L (mV)
+     - >= 0
+     - 17.4
+     - -56.7, missed
+     - -42.2, missed
+     - 7.0
+     - 12.7
 
-Mode H holds at both crossings. In mode L the boosters of OTA1 hold the
-sinks' Vds at about 80 mV, under their Vdsat of about 130 mV, so the row is
-missed there (firstcascade failures, 6.8). The other rows have not been run
-at x_fs_hot.
+In P1 every loop keeps at least 69.2 degrees in mode L and every
+common-mode loop at least 73.2 degrees. Mode H holds the headroom row at
+every crossing, the fast and hot NMOS of x_ff_hot leaving 3.5 mV on OTA1's
+sink XMSN1. In mode L the boosters of OTA1 hold the sinks' Vds at about
+80 mV at x_ff_hot and x_fs_hot, under their Vdsat of about 130 mV, and
+OTA1's mode L gain falls to 69.9 dB at x_ff_hot with them (firstcascade
+failures, 6.8). The other benches have not been run at x_fs_hot.
