@@ -213,8 +213,12 @@ meas ac ph_dm find tdm_ph at=ugf_hz
 meas ac cm_ugf_hz when tcm_db=0 fall=1
 meas ac ph_cm find tcm_ph at=cm_ugf_hz
 meas ac loop_gain_db find tdm_db at=1e3
+* Margins are wrapped into -180 to 180 degrees, because cph unwraps the
+* phase from 1 kHz and a low-frequency doublet can leave it a turn away.
 let pm = 180 + ph_dm
+let pm = pm - 360*floor((pm + 180)/360)
 let cmpm = 180 + ph_cm
+let cmpm = cmpm - 360*floor((cmpm + 180)/360)
 echo pm_deg = $&pm
 echo cm_pm_deg = $&cmpm
 
