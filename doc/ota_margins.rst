@@ -70,8 +70,11 @@ VBPC stack.
 2. Results
 ==========
 
-Every figure below was simulated with the circuits of commit 4f4d113 (later
-commits change comments and documents only), with OTA1 from its extracted
+Every figure below was simulated with the circuits and benches of commit
+4f4d113. Later commits change no circuit. The headroom bench lost its
+output nodesets (the same figures at all four corners on a rerun) and the
+AC benches wrap their margins into -180 to 180 degrees (the same figures at
+tt on a rerun). OTA1 is simulated from its extracted
 layout (``make layout extract``, parallel fingers merged) and every other
 block from its schematic. They come from ``signoff sim`` runs of the benches
 named, on the signoff/firstcascade.toml configuration.
