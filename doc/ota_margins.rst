@@ -74,10 +74,10 @@ Every figure below was simulated with the circuits and benches of commit
 4f4d113. Later commits change no circuit. The headroom bench lost its
 output nodesets (the same figures at all four corners on a rerun) and the
 AC benches wrap their margins into -180 to 180 degrees (the same figures at
-tt on a rerun). OTA1 is simulated from its extracted
-layout (``make layout extract``, parallel fingers merged) and every other
-block from its schematic. They come from ``signoff sim`` runs of the benches
-named, on the signoff/firstcascade.toml configuration.
+tt on a rerun). OTA1 is simulated from its extracted layout (``make layout
+extract``, parallel fingers merged) and every other block from its
+schematic. The figures come from ``signoff sim`` runs of the benches named,
+on the signoff/firstcascade.toml configuration.
 
 The phase margins of the differential loop are given below in degrees, from
 ota1_ac and ota2_ac. The limit is 55 degrees.
