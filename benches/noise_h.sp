@@ -4,10 +4,10 @@ OTA1 noise and integrating-phase feedback, mode H
 * ------------------------------------------------------------------------------
 
 * The deck writes OTA1's differential input-referred noise density to
-* noise_psd.txt and prints beta and GBW of the integrating phase. ngspice has
-* no periodic noise analysis, so the in-band noise of the clocked integrator
-* is estimated afterwards from these and the capacitors of the netlist
-* (tools/noise_post.py).
+* noise_psd.txt and the integrating phase's loop gain to noise_loop.txt, and
+* prints beta, GBW, Cs1 and the top-plate parasitic Ctop. ngspice has no
+* periodic noise analysis, so the in-band noise of the clocked integrator is
+* estimated afterwards from these (tools/noise_post.py).
 
 * ==============================================================================
 * Supplies, references and bias
@@ -105,6 +105,12 @@ LC0  c02 cmf0 1e12
 XCLP op0 vcm cap_cmim w=63.22u l=63.22u
 XCLN on0 vcm cap_cmim w=63.22u l=63.22u
 
+* ==============================================================================
+* Cs1 and its top-plate parasitic
+* ==============================================================================
+
+.include $ROOT/benches/top_plate.inc
+
 .nodeset v(outp)=0.6 v(outn)=0.6 v(sump)=0.6 v(sumn)=0.6 v(cmfb)=0.45
 .nodeset v(op0)=0.6 v(on0)=0.6 v(inp0)=0.6 v(inn0)=0.6 v(cmf0)=0.45
 
@@ -138,12 +144,52 @@ let tdm_db = db(tdm)
 meas ac loop_ugf_hz when tdm_db=0 fall=1
 let gbw = loop_ugf_hz/ac1.beta
 echo gbw_hz = $&gbw
+let loop_re = real(tdm)
+let loop_im = imag(tdm)
+set wr_singlescale
+wrdata noise_loop.txt loop_re loop_im
+unset wr_singlescale
+
+* ==============================================================================
+* Top plate of Cs1, one half at a time
+* ==============================================================================
+
+alter iprp ac = 0
+alter iprn ac = 0
+alter vns ac = 0
+alter vtan ac = 1
+alter vtbn ac = 1
+alter vtcp ac = 1
+ac lin 1 1k 1k
+let c_a = abs(imag(i(vtan)))/(2*pi*1e3)
+let c_b = abs(imag(i(vtbn)))/(2*pi*1e3)
+let c_c = abs(imag(i(vscn)))/(2*pi*1e3)
+let top_n = c_a - c_b - c_c
+let cs_n = c_c
+alter vtan ac = 0
+alter vtbn ac = 0
+alter vtcp ac = 0
+alter vtap ac = 1
+alter vtbp ac = 1
+alter vtcn ac = 1
+ac lin 1 1k 1k
+let c_a = abs(imag(i(vtap)))/(2*pi*1e3)
+let c_b = abs(imag(i(vtbp)))/(2*pi*1e3)
+let c_c = abs(imag(i(vscp)))/(2*pi*1e3)
+let ctop = (ac3.top_n + c_a - c_b - c_c)/2
+let cs1 = (ac3.cs_n + c_c)/2
+echo ctop_f = $&ctop
+echo cs1_f = $&cs1
 
 * ==============================================================================
 * Input-referred noise
 * ==============================================================================
 
-noise v(op0, on0) vns dec 50 1 10meg
+alter vtap ac = 0
+alter vtbp ac = 0
+alter vtcn ac = 0
+alter vns ac = 1
+noise v(op0, on0) vns dec 50 1 1g
 setplot previous
 wrdata noise_psd.txt inoise_spectrum
 let en_1k_nv = inoise_spectrum[150]*1e9

@@ -5,7 +5,8 @@
 `timescale 1ns / 1ps
 
 // The held output moves by the charge step of the clock less the leak of the
-// finite gain, slews and settles inside P2, and stops at the OTA's limits.
+// finite gain, slews and settles inside P2, keeps the part of P2's shortfall
+// that P1 recovers, and stops at the OTA's limits.
 module fc_integrator #(
     parameter int STAGE = 1
 ) (
@@ -28,6 +29,7 @@ module fc_integrator #(
     real inverse_gain [POINTS];
     real input_error [POINTS];
     real error_at_zero;
+    real carried;
 
     function automatic string name(input string field);
         return $sformatf("ota%0d_%s", STAGE, field);
@@ -54,7 +56,7 @@ module fc_integrator #(
         return input_error[POINTS - 1] + inverse_gain[POINTS - 1] * (v - table_v[POINTS - 1]);
     endfunction
 
-    // leak of one clock, (cs + cp)/(ci A) times v for a constant gain
+    // leak of one clock, (cs + ctop)/(ci A) times v for a constant gain
     function automatic real leak(input real v);
         return sampled / integrating * (error_from_table(v) - error_at_zero);
     endfunction
@@ -89,13 +91,19 @@ module fc_integrator #(
     // =========================================================================
 
     always @(posedge clk or negedge rst_n) begin
+        real target;
         if (!rst_n) begin
+            // Only the share of the summing node that P1 resets loses its
+            // unsettled charge, so that share of P2's shortfall is carried.
+            // Stage 2 has no measured parasitic and counts none.
             if (STAGE == 1) begin
-                sampled = fc_params::get("cs1_f") + fc_params::get("cp1_f");
+                sampled = fc_params::get("cs1_f") + fc_params::get("ctop1_f");
                 integrating = fc_params::get("ci1_f");
+                carried = sampled / (fc_params::get("cs1_f") + fc_params::get("cp1_f") + integrating);
             end else begin
                 sampled = fc_params::get("c2v_f") + fc_params::get("c2y_f") + fc_params::get("c2f_f");
                 integrating = fc_params::get("ci2_f");
+                carried = sampled / (sampled + integrating);
             end
             vout_min = fc_params::get(name("vout_min_v"));
             vout_max = fc_params::get(name("vout_max_v"));
@@ -115,7 +123,8 @@ module fc_integrator #(
 
             level <= 0.0;
         end else begin
-            level <= clip(settle(level, level + step - leak(level)));
+            target = level + step - leak(level);
+            level <= clip(target - carried * (target - settle(level, target)));
         end
     end
 

@@ -41,7 +41,7 @@ module fc_model (
         s2_kv = fc_params::get("s2_kv");
         s2_ky = fc_params::get("s2_ky_v");
         s2_kf = fc_params::get("s2_kf_v");
-        input_scale = 1.0 + fc_params::get("cp1_f") / fc_params::get("cs1_f");
+        input_scale = 1.0 + fc_params::get("ctop1_f") / fc_params::get("cs1_f");
     end
 
     // =========================================================================
@@ -73,7 +73,8 @@ module fc_model (
         .noise  (noise2)
     );
 
-    // OTA1 noise is input-referred at its own input, where Cp1 gains it up
+    // OTA1's noise moves the charge of Cs1 and of the top-plate parasitic
+    // that P1 resets with it. The rest of the summing node is never reset.
     assign noise1 = ktc1 + input_scale * (white1 + flicker1);
 
     // =========================================================================

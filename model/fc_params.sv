@@ -6,11 +6,11 @@
 
 package fc_params;
 
-    localparam int COUNT = 67;
+    localparam int COUNT = 68;
 
     string names [COUNT] = '{
         "fs_hz", "temp_c", "vref_v", "p2_width_s",
-        "s1_k0_v", "s1_kx", "s1_kd_v", "cs1_f", "cp1_f", "ci1_f",
+        "s1_k0_v", "s1_kx", "s1_kd_v", "cs1_f", "ctop1_f", "cp1_f", "ci1_f",
         "s2_k0_v", "s2_kv", "s2_ky_v", "s2_kf_v", "c2v_f", "c2y_f", "c2f_f", "ci2_f",
         "ota1_gain_v0", "ota1_gain_v1", "ota1_gain_v2", "ota1_gain_v3", "ota1_gain_v4",
         "ota1_gain_v5", "ota1_gain_v6", "ota1_gain_v7", "ota1_gain_v8",
@@ -186,7 +186,7 @@ package fc_params;
         string positive [13] = '{"fs_hz", "vref_v", "p2_width_s", "cs1_f", "ci1_f",
                                  "c2v_f", "c2y_f", "c2f_f", "ci2_f", "ota1_loop_ugf_hz",
                                  "ota1_slew_v_per_s", "ota2_loop_ugf_hz", "ota2_slew_v_per_s"};
-        string nonnegative [4] = '{"cp1_f", "ota1_white_v2_per_hz", "ota1_flicker_v2",
+        string nonnegative [5] = '{"ctop1_f", "cp1_f", "ota1_white_v2_per_hz", "ota1_flicker_v2",
                                    "ota1_nbw_hz"};
         string ota;
 
@@ -196,6 +196,7 @@ package fc_params;
             if (get(nonnegative[i]) < 0.0) return $sformatf("%s must not be negative", nonnegative[i]);
         if (get("temp_c") <= -273.15) return "temp_c lies below absolute zero";
         if (get("p2_width_s") >= 1.0 / get("fs_hz")) return "p2_width_s is not shorter than a clock";
+        if (get("ctop1_f") > get("cp1_f")) return "ctop1_f is larger than cp1_f, which holds it";
 
         for (int stage = 1; stage <= 2; stage++) begin
             ota = $sformatf("ota%0d", stage);

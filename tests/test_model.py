@@ -94,7 +94,7 @@ def ideal_cascade(params, x):
     value = {key: float(text) for key, text in params.items()}
     for ota in ("ota1", "ota2"):
         assert len({value[f"{ota}_gain_a{k}"] for k in range(9)}) == 1
-    leak1 = (value["cs1_f"] + value["cp1_f"]) / (value["ci1_f"] * value["ota1_gain_a0"])
+    leak1 = (value["cs1_f"] + value["ctop1_f"]) / (value["ci1_f"] * value["ota1_gain_a0"])
     leak2 = ((value["c2v_f"] + value["c2y_f"] + value["c2f_f"])
              / (value["ci2_f"] * value["ota2_gain_a0"]))
     clocks = len(x)
@@ -210,7 +210,7 @@ def test_seed_matters_only_with_noise(verilated, tmp_path):
 def open_loop_noise(verilated, folder, white):
     """Stage 1 without feedback integrates its input noise alone."""
     changes = {"s1_kd_v": "0", "ota1_white_v2_per_hz": white, "ota1_flicker_v2": "0",
-               "cp1_f": "1.5e-12", "temp_c": "-273"}
+               "ctop1_f": "0.3e-12", "cp1_f": "1.5e-12", "temp_c": "-273"}
     record = run_case(verilated, folder, 4096, "model_noise_h.txt", changes=changes,
                       noise=1, seed=11)
     return np.diff(record["states"][:, 0]), record["dump"]
@@ -223,8 +223,9 @@ def test_white_noise_scales_with_density(verilated, tmp_path):
     high, high_dump = open_loop_noise(verilated, tmp_path / "high", "6.8e-16")
     assert 20 * math.log10(np.std(high) / np.std(low)) == pytest.approx(6.02, abs=0.05)
 
-    # step = kx (1 + cp/cs) white, white with variance S nbw
-    expected = 0.25 * (1 + 1.5 / 3) * math.sqrt(1.7e-16 * 30e6)
+    # step = kx (1 + ctop/cs) white, white with variance S nbw; the summing
+    # node's cp1 refers nothing
+    expected = 0.25 * (1 + 0.3 / 3) * math.sqrt(1.7e-16 * 30e6)
     assert np.std(low) == pytest.approx(expected, rel=0.05)
     assert np.std(low_dump[:, 1]) == pytest.approx(math.sqrt(1.7e-16 * 30e6), rel=0.05)
     assert np.std(high_dump[:, 1]) == pytest.approx(2 * math.sqrt(1.7e-16 * 30e6), rel=0.05)
@@ -274,13 +275,14 @@ def test_clipping_and_recovery(verilated, tmp_path):
 
 @pytest.mark.parametrize("gain", [1000.0, 2000.0])
 def test_finite_gain_leak(verilated, tmp_path, gain):
-    changes = {"s1_kd_v": "0", "cp1_f": "1.5e-12", "ota1_vout_min_v": "-1", "ota1_vout_max_v": "1"}
+    changes = {"s1_kd_v": "0", "ctop1_f": "0.3e-12", "cp1_f": "1.5e-12",
+               "ota1_vout_min_v": "-1", "ota1_vout_max_v": "1"}
     changes.update({f"ota1_gain_a{k}": f"{gain:g}" for k in range(9)})
     record = run_case(verilated, tmp_path, 40, changes=changes, input_dc=0.05)
     v1 = record["states"][:, 0]
     step = 0.25 * 0.6 * 0.05
     leak = (v1[1:-1] + step - v1[2:]) / v1[1:-1]
-    assert leak == pytest.approx((3e-12 + 1.5e-12) / (12e-12 * gain), rel=1e-6)
+    assert leak == pytest.approx((3e-12 + 0.3e-12) / (12e-12 * gain), rel=1e-6)
 
 
 def test_gain_against_output_voltage(verilated, tmp_path):
@@ -296,19 +298,25 @@ def test_gain_against_output_voltage(verilated, tmp_path):
     assert leak == pytest.approx(3 / 12 * error, rel=1e-6)
 
 
-def test_linear_settling(verilated, tmp_path):
+# P1 recovers the charge that P2 left on the summing node's Cp1 and Ci1, and
+# only Cs1's share, Cs1/(Cs1 + Cp1 + Ci1), of P2's shortfall is lost.
+@pytest.mark.parametrize("parasitic", [0.0, 1.5e-12])
+def test_linear_settling(verilated, tmp_path, parasitic):
     ugf = 2e6
-    changes = {"s1_kd_v": "0", "ota1_loop_ugf_hz": f"{ugf:g}"}
+    changes = {"s1_kd_v": "0", "ota1_loop_ugf_hz": f"{ugf:g}", "cp1_f": f"{parasitic:g}"}
     record = run_case(verilated, tmp_path, 20, changes=changes, input_dc=0.01)
-    settled = 1 - math.exp(-230e-9 * 2 * math.pi * ugf)
-    assert np.diff(record["states"][:, 0]) == pytest.approx(0.25 * 0.6 * 0.01 * settled, rel=1e-6)
+    share = 3e-12 / (3e-12 + parasitic + 12e-12)
+    short = math.exp(-230e-9 * 2 * math.pi * ugf)
+    assert np.diff(record["states"][:, 0]) == pytest.approx(0.25 * 0.6 * 0.01 * (1 - share * short), rel=1e-6)
 
 
 def test_slewing(verilated, tmp_path):
     slew = 2e5
     changes = {"s1_kd_v": "0", "ota1_slew_v_per_s": f"{slew:g}", "ota1_loop_ugf_hz": "1e8"}
     record = run_case(verilated, tmp_path, 8, changes=changes, input_dc=0.5)
-    assert np.diff(record["states"][:, 0]) == pytest.approx(slew * 230e-9, rel=1e-6)
+    step = 0.25 * 0.6 * 0.5
+    lost = (step - slew * 230e-9) * 3 / 15
+    assert np.diff(record["states"][:, 0]) == pytest.approx(step - lost, rel=1e-6)
 
 
 def test_comparator_offset(verilated, tmp_path):
@@ -337,6 +345,9 @@ def garbled_files(folder):
         "infinite": [line.replace("s1_kx = 0.25", "s1_kx = inf") for line in lines],
         "falling_gain_table": [line.replace("ota1_gain_v8 = 0.4", "ota1_gain_v8 = 0.25")
                                for line in lines],
+        "top_plate_above_summing_node": [line.replace("ctop1_f = 0", "ctop1_f = 1e-12")
+                                         for line in lines],
+        "negative_top_plate": [line.replace("ctop1_f = 0", "ctop1_f = -1e-13") for line in lines],
         "empty": [],
     }
     paths = {"missing": os.path.join(str(folder), "missing.txt")}

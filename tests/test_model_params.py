@@ -279,7 +279,7 @@ def test_slew_rate_rejects():
 # ==============================================================================
 
 def noise_table(flicker=3.6e-12, white=8e-17):
-    frequency = np.logspace(-1, 7, 161)
+    frequency = np.logspace(-1, 9, 201)
     return np.column_stack([frequency, flicker / frequency + white])
 
 
@@ -287,8 +287,16 @@ def test_fit_noise_known():
     fit = mp.fit_noise(noise_table(), 2.048e6)
     assert fit["white"] == pytest.approx(8e-17 + 3.6e-12 / 1.024e6, rel=1e-3)
     assert fit["flicker"] == pytest.approx(3.6e-12, rel=0.01)
+    assert abs(fit["check_db"]) < 0.05
     fit = mp.fit_noise(noise_table(flicker=7.2e-12), 128e3)
     assert fit["flicker"] == pytest.approx(7.2e-12, rel=0.01)
+
+
+def test_fit_noise_check_sees_a_slope_that_is_not_one_over_f():
+    frequency = np.logspace(-1, 9, 201)
+    steep = np.column_stack([frequency, 3.6e-12 * (1e3 / frequency) ** 1.6 / 1e3 + 8e-17])
+    fit = mp.fit_noise(steep, 2.048e6)
+    assert fit["check_db"] < -mp.FLICKER_CHECK_DB
 
 
 def test_fit_noise_rejects():
@@ -301,53 +309,102 @@ def test_fit_noise_rejects():
         mp.fit_noise(noise_table(flicker=0.0), 2.048e6)
 
 
-def stage_two_term(params, low, high):
-    kt = BOLTZMANN * (params["temp_c"] + 273.15)
-    per_clock = sum((params[name] / params["ci2_f"]) ** 2 * 4 * kt / params[name]
-                    for name in ("c2v_f", "c2y_f", "c2f_f")) * (0.6 / params["s2_ky_v"]) ** 2
+def one_pole_loop(crossover=20e6):
+    frequency = np.logspace(3, 9, 121)
+    loop = crossover / (1j * frequency)
+    return np.column_stack([frequency, loop.real, loop.imag])
+
+
+def one_pole_bandwidth(crossover, fs=2.048e6, high=100e6):
+    return fs / 2 + crossover * (math.atan(high / crossover) - math.atan(fs / 2 / crossover))
+
+
+def test_loop_noise_power_of_one_pole():
+    got = mp.loop_noise_power(noise_table(flicker=0.0), one_pole_loop(), 2.048e6)
+    assert got == pytest.approx(8e-17 * one_pole_bandwidth(20e6), rel=2e-3)
+    twice = mp.loop_noise_power(noise_table(flicker=0.0), one_pole_loop(40e6), 2.048e6)
+    assert twice / got == pytest.approx(one_pole_bandwidth(40e6) / one_pole_bandwidth(20e6), rel=2e-3)
+
+
+def test_loop_noise_power_rejects():
+    with pytest.raises(mp.ParamsError):
+        mp.loop_noise_power(noise_table(), one_pole_loop()[:60], 2.048e6)
+    with pytest.raises(mp.ParamsError):
+        mp.loop_noise_power(noise_table(), one_pole_loop()[:, :2], 2.048e6)
+    with pytest.raises(mp.ParamsError):
+        mp.loop_noise_power(noise_table(), one_pole_loop()[::-1], 2.048e6)
+
+
+def blocks_folder(folder, flicker=3.6e-12, white=8e-17, crossover=20e6, top=0.0, sampling=6e-12):
+    """A mode's block runs as the estimate reads them, and the netlist of both networks."""
+    table = noise_table(flicker, white)
+    np.savetxt(folder / "ota1_noise.txt", np.column_stack([table[:, 0], np.sqrt(table[:, 1])]), fmt="%.10e")
+    np.savetxt(folder / "ota1_loop.txt", one_pole_loop(crossover), fmt="%.10e")
+    (folder / "ota1_figures.txt").write_text(
+        f"beta = 0.75\nloop_ugf_hz = 1.5e7\ncs1_f = {sampling:.6e}\nctop_f = {top * sampling:.6e}\n")
+    text = "".join(open(os.path.join(HERE, "..", "ip", name)).read() for name in ("fc_sc1.spice", "fc_sc2.spice"))
+    (folder / "cells.spice").write_text(text)
+    return folder, folder / "cells.spice"
+
+
+def stage_two_term(capacitors, kelvin, fs, low, high):
+    kt = BOLTZMANN * kelvin
+    per_clock = sum((capacitors[name] / capacitors["ci2_f"]) ** 2 * 4 * kt / capacitors[name]
+                    for name in ("c2v_f", "c2y_f", "c2f_f")) * (capacitors["ci2_f"] / capacitors["c2y_f"]) ** 2
     grid = np.linspace(low, high, 20001)
-    shaped = np.trapezoid(4 * np.sin(np.pi * grid / params["fs_hz"]) ** 2, grid)
-    return per_clock * shaped / (params["fs_hz"] / 2)
+    shaped = np.trapezoid(4 * np.sin(np.pi * grid / fs) ** 2, grid)
+    return per_clock * shaped / (fs / 2)
 
 
-def test_noise_estimate_white():
-    params = mp.read_params(os.path.join(CASES, "model_params_good.txt"))
-    white = params["ota1_white_v2_per_hz"]
-    table = noise_table(flicker=0.0, white=white)
-    got = mp.noise_estimate_v2(params, table, 10.0, 8e3)
+def test_noise_estimate_white(tmp_path):
+    blocks, netlist = blocks_folder(tmp_path, flicker=0.0)
+    got = mp.noise_estimate_v2(blocks, netlist, 27.0, 2.048e6, 10.0, 8e3)
+    capacitors = mp.netlist_capacitors(netlist)
     kt = BOLTZMANN * 300.15
-    gain = 1.5 ** 2
-    spread = (4 * kt / 3e-12 + gain * white * 3.6e7) * (8e3 - 10) / 1.024e6
-    assert got == pytest.approx(spread + stage_two_term(params, 10.0, 8e3), rel=1e-6)
-    assert 0 < stage_two_term(params, 10.0, 8e3) < 0.05 * spread
+    spread = (4 * kt / capacitors["cs1_f"] + 8e-17 * one_pole_bandwidth(20e6)) * (8e3 - 10) / 1.024e6
+    stage2 = stage_two_term(capacitors, 300.15, 2.048e6, 10.0, 8e3)
+    assert got == pytest.approx(spread + stage2, rel=2e-3)
+    assert 0 < stage2 < 0.05 * spread
 
 
-def test_noise_estimate_flicker():
-    params = mp.read_params(os.path.join(CASES, "model_params_good.txt"))
-    white = params["ota1_white_v2_per_hz"]
-    base = mp.noise_estimate_v2(params, noise_table(flicker=0.0, white=white), 10.0, 8e3)
-    got = mp.noise_estimate_v2(params, noise_table(flicker=3.6e-12, white=white), 10.0, 8e3)
-    assert got - base == pytest.approx(1.5 ** 2 * 3.6e-12 * math.log(800), rel=0.01)
+def test_noise_estimate_top_plate_and_flicker(tmp_path):
+    blocks, netlist = blocks_folder(tmp_path, flicker=0.0)
+    base = mp.noise_estimate_v2(blocks, netlist, 27.0, 2.048e6, 10.0, 8e3)
+    blocks, netlist = blocks_folder(tmp_path, flicker=3.6e-12)
+    flicker = mp.noise_estimate_v2(blocks, netlist, 27.0, 2.048e6, 10.0, 8e3)
+    # the flicker density above fs/2 adds a little to the aliased part
+    assert flicker - base == pytest.approx(3.6e-12 * math.log(800), rel=0.02)
+    blocks, netlist = blocks_folder(tmp_path, flicker=3.6e-12, top=0.1)
+    topped = mp.noise_estimate_v2(blocks, netlist, 27.0, 2.048e6, 10.0, 8e3)
+    kt = BOLTZMANN * 300.15
+    ktc = 4 * kt / mp.netlist_capacitors(netlist)["cs1_f"] * (8e3 - 10) / 1.024e6
+    stage2 = stage_two_term(mp.netlist_capacitors(netlist), 300.15, 2.048e6, 10.0, 8e3)
+    assert topped - ktc - stage2 == pytest.approx(1.1 ** 2 * (flicker - ktc - stage2), rel=1e-6)
 
 
-def test_noise_estimate_from_file(tmp_path):
-    params = mp.read_params(os.path.join(CASES, "model_params_good.txt"))
-    np.savetxt(tmp_path / "ota1_noise_h.txt", noise_table(), fmt="%.10e")
-    from_file = mp.noise_estimate_v2(params, str(tmp_path / "ota1_noise_h.txt"), 10.0, 8e3)
-    assert from_file == pytest.approx(mp.noise_estimate_v2(params, noise_table(), 10.0, 8e3), rel=1e-9)
-    (tmp_path / "ota1_noise_h.txt").write_text("1 2\n3 x\n4 5\n")
+def test_noise_estimate_reads_no_parameter_file(tmp_path):
+    blocks, netlist = blocks_folder(tmp_path)
+    (tmp_path / "params_h.txt").write_text("garbled\n")
+    assert mp.noise_estimate_v2(blocks, netlist, 27.0, 2.048e6, 10.0, 8e3) > 0
+
+
+def test_noise_estimate_rejects(tmp_path):
+    blocks, netlist = blocks_folder(tmp_path)
     with pytest.raises(mp.ParamsError):
-        mp.noise_estimate_v2(params, str(tmp_path / "ota1_noise_h.txt"), 10.0, 8e3)
-
-
-def test_noise_estimate_rejects():
-    params = mp.read_params(os.path.join(CASES, "model_params_good.txt"))
+        mp.noise_estimate_v2(blocks, netlist, 27.0, 2.048e6, 8e3, 10.0)
     with pytest.raises(mp.ParamsError):
-        mp.noise_estimate_v2(params, noise_table(), 8e3, 10.0)
+        mp.noise_estimate_v2(blocks, netlist, 27.0, 2.048e6, 10.0, 2e6)
+    (tmp_path / "ota1_noise.txt").write_text("1 2\n3 x\n4 5\n")
     with pytest.raises(mp.ParamsError):
-        mp.noise_estimate_v2(params, noise_table(), 10.0, 2e6)
+        mp.noise_estimate_v2(blocks, netlist, 27.0, 2.048e6, 10.0, 8e3)
+    blocks, netlist = blocks_folder(tmp_path)
+    (tmp_path / "ota1_loop.txt").unlink()
     with pytest.raises(mp.ParamsError):
-        mp.noise_estimate_v2(params, noise_table()[:, :1], 10.0, 8e3)
+        mp.noise_estimate_v2(blocks, netlist, 27.0, 2.048e6, 10.0, 8e3)
+    blocks, netlist = blocks_folder(tmp_path)
+    (tmp_path / "ota1_figures.txt").write_text("beta = 0.75\ncs1_f = 6e-12\n")
+    with pytest.raises(mp.ParamsError):
+        mp.noise_estimate_v2(blocks, netlist, 27.0, 2.048e6, 10.0, 8e3)
 
 
 # ==============================================================================

@@ -136,10 +136,12 @@ def test_mismatch_lowers_c_v_for_a_positive_eps():
     assert model_bench.e1_weight(sweeps.with_unit_weight(params)) == pytest.approx(1.0, abs=1e-12)
 
 
-def test_leak_factor_counts_the_parasitic():
+def test_leak_factor_counts_the_top_plate_alone():
     params = ideal()
     params["cp1_f"] = 1.5e-12
-    assert sweeps.leak_factor(params, 1000.0) == pytest.approx(4.5 / 12 / 1000)
+    assert sweeps.leak_factor(params, 1000.0) == pytest.approx(3 / 12 / 1000)
+    params["ctop1_f"] = 0.12e-12
+    assert sweeps.leak_factor(params, 1000.0) == pytest.approx(3.12 / 12 / 1000)
 
 
 # Budget lines of firstcascade architecture, section 5: 2.4 uV at A1 = 70 dB

@@ -32,7 +32,7 @@ def read(copy, path):
 
 
 def unit_count(text, kind, half, nets):
-    return len(re.findall(rf"^X{kind}{half}\d+ +{nets} +cap_cmim w=22.31u l=22.31u", text, re.M))
+    return len(re.findall(rf"^X{kind}{half}\d+ +{nets} +cap_cmim w=31.55u l=31.55u", text, re.M))
 
 
 def device(text, name):
@@ -50,7 +50,7 @@ def test_unit_counts_follow_the_arguments(copy):
     assert unit_count(text, "CS", "N", "TOPN BOTN") == 6
     assert unit_count(text, "CI", "P", "SUMN OUTP") == 24
     assert unit_count(text, "CI", "N", "SUMP OUTN") == 24
-    assert "* Cs1, 6 x 750 fF" in text and "* Ci1, 24 x 750 fF" in text
+    assert "* Cs1, 6 x 1.5 pF" in text and "* Ci1, 24 x 1.5 pF" in text
 
 
 def test_other_devices_of_the_network_are_kept(copy):
@@ -62,23 +62,23 @@ def test_other_devices_of_the_network_are_kept(copy):
     assert after == before
 
 
-# Twice Cs1 is sqrt(2) on the side: 44.7 um becomes 63.22 um, not 89.4 um.
+# Twice Cs1 is sqrt(2) on the side: 63.22 um becomes 89.41 um, not 126.44 um.
 def test_lumps_scale_by_area(copy):
     attempt.main([str(copy), "--cs-units", "8", "--ci-units", "32"])
     ac = read(copy, "benches/ota1_ac.sp")
-    assert "XCSP sump vrefp cap_cmim w=63.22u l=63.22u" in ac
-    assert "XCIN outn sump cap_cmim w=126.43u l=126.43u" in ac
-    assert "XCLP op0 vcm cap_cmim w=63.22u l=63.22u" in read(copy, "benches/noise_h.sp")
-    assert "XCLN on0 vcm cap_cmim w=63.22u l=63.22u" in read(copy, "benches/model/ota1.sp")
+    assert "XCSP sump vrefp cap_cmim w=89.41u l=89.41u" in ac
+    assert "XCIN outn sump cap_cmim w=178.80u l=178.80u" in ac
+    assert "XCLP op0 vcm cap_cmim w=89.41u l=89.41u" in read(copy, "benches/noise_h.sp")
+    assert "XCLN on0 vcm cap_cmim w=89.41u l=89.41u" in read(copy, "benches/model/ota1.sp")
 
 
-# Ci1 at its own 16 units keeps its 89.4 um lump while Cs1's grows to 63.22 um.
+# Ci1 at its own 16 units keeps its 126.43 um lump while Cs1's grows to 89.41 um.
 def test_ci1_lump_follows_ci1(copy):
     attempt.main([str(copy), "--cs-units", "8", "--ci-units", "16"])
     ac = read(copy, "benches/ota1_ac.sp")
-    assert "XCSP sump vrefp cap_cmim w=63.22u l=63.22u" in ac
-    assert "XCIP outp sumn cap_cmim w=89.40u l=89.40u" in ac
-    assert "XCIN outn sump cap_cmim w=89.40u l=89.40u" in ac
+    assert "XCSP sump vrefp cap_cmim w=89.41u l=89.41u" in ac
+    assert "XCIP outp sumn cap_cmim w=126.43u l=126.43u" in ac
+    assert "XCIN outn sump cap_cmim w=126.43u l=126.43u" in ac
 
 
 # ==============================================================================
@@ -131,6 +131,6 @@ def test_garbled_network_fails(copy):
 
 def test_missing_lump_fails(copy):
     path = copy / "benches/ota1_ac.sp"
-    path.write_text(path.read_text().replace("w=89.4u l=89.4u", "w=80u l=80u"))
+    path.write_text(path.read_text().replace("w=126.43u l=126.43u", "w=120u l=120u"))
     with pytest.raises(attempt.AttemptError, match="no line"):
         attempt.main([str(copy), "--cs-units", "8", "--ci-units", "32"])

@@ -41,9 +41,12 @@ NOISE_SEEDS = (1, 2, 3, 4)
 # level sweep for the dynamic range, mode H, with the -6 dBFS run added
 SWEEP_DBFS = (-100.0, -80.0, -60.0, -40.0, -20.0, -10.0, -3.0, -1.0, -0.5, 0.0)
 
+# Both tones lie on a bin of the decimated FFT (fs / (16 x 16384)), so that
+# the window's leakage stays out of the figures: bin 128 at 1 kHz in mode H,
+# bin 205 at 100.0977 Hz in mode L.
 MODES = {
-    "h": {"tone_hz": 1e3, "band_hz": 8e3},
-    "l": {"tone_hz": 100.0, "band_hz": 500.0},
+    "h": {"tone_hz": 128 * 2.048e6 / (POINTS * DECIMATION), "band_hz": 8e3},
+    "l": {"tone_hz": 205 * 128e3 / (POINTS * DECIMATION), "band_hz": 500.0},
 }
 
 
@@ -116,6 +119,13 @@ def characterise(folder, mode):
     return path, mp.read_params(path)
 
 
+def environment_value(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
 def noise_figures(folder, mode, params_path, params, noisy):
     """Model's in-band circuit noise against the .noise-based estimate over the same band."""
     clean = tone_run(folder, params_path, params, mode, LEVEL_DBFS, False, f"{mode}_clean")
@@ -123,8 +133,9 @@ def noise_figures(folder, mode, params_path, params, noisy):
         tone_run(folder, params_path, params, mode, LEVEL_DBFS, True, f"{mode}_m6_seed{seed}", seed)["error_power_fs2"]
         for seed in NOISE_SEEDS if seed != NOISE_SEED]
     measured = (np.mean(powers) - clean["error_power_fs2"]) * params["vref_v"] ** 2
-    table = os.path.join(folder, f"ota1_noise_{mode}.txt")
-    estimate = mp.noise_estimate_v2(params, table, noisy["band_low_hz"], noisy["band_high_hz"])
+    estimate = mp.noise_estimate_v2(os.path.join(folder, f"blocks_{mode}"), environment_value("SIGNOFF_NETLIST"),
+                                    float(environment_value("SIGNOFF_TEMP")), params["fs_hz"],
+                                    noisy["band_low_hz"], noisy["band_high_hz"])
     if estimate <= 0:
         raise BenchError(f"the noise estimate of mode {mode.upper()} is not positive")
     if measured <= 0:

@@ -37,13 +37,18 @@ GAIN_LEVELS = 9
 
 # The flicker term is fitted over the band of the SNDR figures, from the
 # first bin above the window's DC lobe to the band edge (bins 4 to 1024 of
-# the decimated FFT: 31.25 Hz in mode H, 1.95 Hz in mode L).
+# the decimated FFT: 31.25 Hz in mode H, 1.95 Hz in mode L). The fit is then
+# held to the density over a band a decade wider below and four times wider
+# above, where its power may differ by no more than FLICKER_CHECK_DB.
 FLICKER_SPAN = 256.0
+FLICKER_CHECK_BELOW = 10.0
+FLICKER_CHECK_ABOVE = 4.0
+FLICKER_CHECK_DB = 1.0
 
 
 NAMES = (
     ["fs_hz", "temp_c", "vref_v", "p2_width_s",
-     "s1_k0_v", "s1_kx", "s1_kd_v", "cs1_f", "cp1_f", "ci1_f",
+     "s1_k0_v", "s1_kx", "s1_kd_v", "cs1_f", "ctop1_f", "cp1_f", "ci1_f",
      "s2_k0_v", "s2_kv", "s2_ky_v", "s2_kf_v", "c2v_f", "c2y_f", "c2f_f", "ci2_f"]
     + [f"ota1_gain_v{k}" for k in range(GAIN_LEVELS)]
     + [f"ota1_gain_a{k}" for k in range(GAIN_LEVELS)]
@@ -377,46 +382,82 @@ def band_power(table, low, high):
 
 
 def fit_noise(table, fs_hz):
-    """White level at fs/2, and a flicker coefficient that gives the in-band excess power."""
+    """White level at fs/2, and a flicker coefficient that gives the in-band excess power.
+
+    check_db is the fitted white-plus-flicker power over the measured power
+    on the wider band of the check.
+    """
     band = fs_hz / (2 * OSR)
     low = band / FLICKER_SPAN
     white = power_at(table, fs_hz / 2)
     excess = band_power(table, low, band) - white * (band - low)
     if excess <= 0:
         raise ParamsError("the in-band noise is not above its white level")
-    return {"white": white, "flicker": excess / math.log(band / low)}
+    flicker = excess / math.log(band / low)
+    wide_low, wide_high = low / FLICKER_CHECK_BELOW, band * FLICKER_CHECK_ABOVE
+    fitted = white * (wide_high - wide_low) + flicker * math.log(wide_high / wide_low)
+    check_db = 10 * math.log10(fitted / band_power(table, wide_low, wide_high))
+    return {"white": white, "flicker": flicker, "check_db": check_db}
 
 
-def noise_estimate_v2(params, table, f_low, f_high):
-    """In-band input-referred circuit noise in V^2 over [f_low, f_high].
+def loop_points(table):
+    """(frequency, complex loop gain) pairs of a (Hz, real, imaginary) table, checked."""
+    table = np.asarray(table, float)
+    if table.ndim != 2 or table.shape[1] != 3 or len(table) < 2:
+        raise ParamsError("the loop table needs three columns and at least two rows")
+    if not np.all(np.isfinite(table)) or np.any(table[:, 0] <= 0):
+        raise ParamsError("the loop table must hold finite numbers at positive frequencies")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise ParamsError("the loop table's frequencies do not ascend")
+    return [(float(f), complex(re, im)) for f, re, im in table]
 
-    table holds OTA1's density as (Hz, V^2/Hz) rows, or names such a file.
-    The model spreads kT/C and OTA1's white noise evenly up to fs/2 and adds
-    the measured density above the white level in the band. Stage 2's kT/C
-    reaches the output first-order shaped, through stage 2's Y1 weight.
+
+def loop_noise_power(table, loop, fs_hz):
+    """OTA1's noise power at the end of P2, S(fs/2) fs/2 + int S |T/(1 + T)|^2 df above fs/2."""
+    try:
+        return noise_post.loop_noise_power(density_points(table), loop_points(loop), fs_hz)
+    except noise_post.PostError as error:
+        raise ParamsError(str(error)) from error
+
+
+def noise_estimate_v2(blocks, netlist, temperature_c, fs_hz, f_low, f_high):
+    """In-band input-referred circuit noise in V^2 over [f_low, f_high], from the block runs.
+
+    blocks is the folder of one mode's block runs: OTA1's density
+    (ota1_noise.txt), the P2 loop gain (ota1_loop.txt) and Cs1 and Ctop of
+    the .ac run (ota1_figures.txt). The capacitors of stage 2 come from the
+    netlist. The model's parameter file is not read.
     """
-    if isinstance(table, (str, os.PathLike)):
-        table = read_columns(table, 2, header=False)
+    blocks = Path(blocks)
     if not 0 < f_low < f_high:
         raise ParamsError(f"the band {f_low:g} to {f_high:g} Hz is empty")
-    fs = params["fs_hz"]
-    if f_high > fs / 2:
+    if f_high > fs_hz / 2:
         raise ParamsError(f"{f_high:g} Hz lies above fs/2")
-    kelvin = params["temp_c"] + 273.15
-    kt = BOLTZMANN * kelvin
-    white = params["ota1_white_v2_per_hz"]
-    gain = (1 + params["cp1_f"] / params["cs1_f"]) ** 2
-    share = (f_high - f_low) / (fs / 2)
+    table = noise_table(blocks)
+    loop = read_columns(blocks / "ota1_loop.txt", 3, header=False)
+    figures = read_figures(blocks / "ota1_figures.txt", ["cs1_f", "ctop_f"])
+    sampling, top = figures["cs1_f"], figures["ctop_f"]
+    if not (sampling > 0 and top >= 0):
+        raise ParamsError(f"cs1_f = {sampling:g} and ctop_f = {top:g} must be above zero and not negative")
+    capacitors = netlist_capacitors(netlist)
 
-    spread = (4 * kt / params["cs1_f"] + gain * white * params["ota1_nbw_hz"]) * share
+    kt = BOLTZMANN * (temperature_c + 273.15)
+    gain = (1 + top / sampling) ** 2
+    white = power_at(table, fs_hz / 2)
+    share = (f_high - f_low) / (fs_hz / 2)
+
+    # sampled noise spread evenly to fs/2, and the density above white in band
+    spread = (4 * kt / capacitors["cs1_f"] + gain * loop_noise_power(table, loop, fs_hz)) * share
     excess = gain * (band_power(table, f_low, f_high) - white * (f_high - f_low))
 
-    stage2 = sum((params[name] / params["ci2_f"]) ** 2 * 4 * kt / params[name]
+    # stage 2's kT/C at V2, first-order shaped, referred through C2y/Ci2 of the reference
+    ci2 = capacitors["ci2_f"]
+    stage2 = sum((capacitors[name] / ci2) ** 2 * 4 * kt / capacitors[name]
                  for name in ("c2v_f", "c2y_f", "c2f_f"))
-    referred = stage2 * (params["vref_v"] / params["s2_ky_v"]) ** 2
+    referred = stage2 * (ci2 / capacitors["c2y_f"]) ** 2
     shaped = (2 * (f_high - f_low)
-              - fs / math.pi * (math.sin(2 * math.pi * f_high / fs) - math.sin(2 * math.pi * f_low / fs)))
-    return spread + excess + referred * shaped / (fs / 2)
+              - fs_hz / math.pi * (math.sin(2 * math.pi * f_high / fs_hz) - math.sin(2 * math.pi * f_low / fs_hz)))
+    return spread + excess + referred * shaped / (fs_hz / 2)
 
 
 # ==============================================================================
@@ -511,8 +552,8 @@ def ota_runs(folder, mode, environment, params, log):
             params[f"{ota}_gain_v{k}"] = table["levels"][k]
             params[f"{ota}_gain_a{k}"] = table["gains"][k]
 
-    run_deck("ota1", folder, mode, environment, ["ota1_figures.txt", "ota1_noise.txt"])
-    figures = read_figures(folder / "ota1_figures.txt", ["beta", "loop_ugf_hz"])
+    run_deck("ota1", folder, mode, environment, ["ota1_figures.txt", "ota1_noise.txt", "ota1_loop.txt"])
+    figures = read_figures(folder / "ota1_figures.txt", ["beta", "loop_ugf_hz", "cs1_f", "ctop_f"])
     run_deck("ota2", folder, mode, environment, ["ota2_figures.txt"])
     params["ota2_loop_ugf_hz"] = read_figures(folder / "ota2_figures.txt", ["loop_ugf_hz"])["loop_ugf_hz"]
 
@@ -522,14 +563,29 @@ def ota_runs(folder, mode, environment, params, log):
     params["cp1_f"] = params["ci1_f"] / beta - params["ci1_f"] - params["cs1_f"]
     if params["cp1_f"] < 0:
         raise ParamsError(f"beta = {beta} is larger than Ci1/(Ci1 + Cs1)")
+
+    # Ctop is scaled to the netlist's Cs1 by the ratio of the .ac run, in
+    # which both are measured at the corner's capacitor density.
+    if not (figures["cs1_f"] > 0 and figures["ctop_f"] >= 0):
+        raise ParamsError(f"cs1_f = {figures['cs1_f']:g} and ctop_f = {figures['ctop_f']:g} of the .ac run")
+    params["ctop1_f"] = params["cs1_f"] * figures["ctop_f"] / figures["cs1_f"]
+    if params["ctop1_f"] > params["cp1_f"]:
+        raise ParamsError(f"Ctop = {params['ctop1_f']:.4g} F exceeds the summing node's {params['cp1_f']:.4g} F")
     params["ota1_loop_ugf_hz"] = figures["loop_ugf_hz"]
-    params["ota1_nbw_hz"] = math.pi / 2 * figures["loop_ugf_hz"]
     log.append(f"beta = {beta:.6g}")
+    log.append(f"ctop_over_cs1 = {figures['ctop_f'] / figures['cs1_f']:.6g}")
 
     table = noise_table(folder)
     noise = fit_noise(table, params["fs_hz"])
+    if abs(noise["check_db"]) > FLICKER_CHECK_DB:
+        raise ParamsError(f"the flicker fit misses the density by {noise['check_db']:+.2f} dB "
+                          f"on the wider band of the check")
     params["ota1_white_v2_per_hz"] = noise["white"]
     params["ota1_flicker_v2"] = noise["flicker"]
+    loop = read_columns(folder / "ota1_loop.txt", 3, header=False)
+    params["ota1_nbw_hz"] = loop_noise_power(table, loop, params["fs_hz"]) / noise["white"]
+    log.append(f"flicker_check_db = {noise['check_db']:.4g}")
+    log.append(f"nbw_over_ugf = {params['ota1_nbw_hz'] / figures['loop_ugf_hz']:.6g}")
 
     run_deck("slew", folder, mode, environment, ["slew_step.txt"])
     step = read_columns(folder / "slew_step.txt", 3)

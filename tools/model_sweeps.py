@@ -125,8 +125,12 @@ def with_unit_weight(params):
 
 
 def leak_factor(params, gain):
-    """The model's pole error of integrator 1, (Cs1 + Cp1)/(Ci1 A1)."""
-    return (params["cs1_f"] + params["cp1_f"]) / (params["ci1_f"] * gain)
+    """The model's pole error of integrator 1, (Cs1 + Ctop)/(Ci1 A1).
+
+    The rest of the summing node's parasitic is never reset and moves no
+    charge from clock to clock.
+    """
+    return (params["cs1_f"] + params["ctop1_f"]) / (params["ci1_f"] * gain)
 
 
 # ==============================================================================

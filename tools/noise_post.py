@@ -5,15 +5,16 @@
 """Estimate the in-band input-referred noise of the first integrator, mode H.
 
 ngspice has no periodic noise analysis, so this is an estimate built from a
-.noise run of OTA1 at its operating point and an .ac run of the integrating
-phase:
+.noise run of OTA1 at its operating point and .ac runs of the integrating
+phase and of the network:
 
-    v^2 = 4kT/(OSR Cs1) + (1 + Cp/Cs1)^2 [ int S(f) df over 10 Hz..8 kHz
-                                           + S_white f_nbw / OSR ]
+    v^2 = 4kT/(OSR Cs1) + (1 + Ctop/Cs1)^2 [ int S(f) df over 10 Hz..8 kHz
+                                             + W / OSR ]
+    W   = S(fs/2) fs/2 + int S(f) |T/(1 + T)|^2 df from fs/2 up
 
-with S the differential input-referred density of OTA1, S_white = S(fs/2),
-f_nbw = (pi/2) beta GBW, and Cp the summing-node parasitic that makes up the
-measured beta beside Cs1 and Ci1.
+with S the differential input-referred density of OTA1, T the loop gain of
+the integrating phase, and Ctop the parasitic that P1 resets together with
+Cs1. The rest of the summing node is never reset, so it refers no noise.
 """
 
 import math
@@ -81,6 +82,33 @@ def read_measure(log_path, name):
     if not re.fullmatch(NUMBER, found[-1]):
         raise PostError(f"{log_path}: {name} = {found[-1]} is not a number")
     return float(found[-1])
+
+
+def read_loop(path):
+    """(frequency, complex loop gain) pairs from a three-column wrdata file, ascending."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise PostError(f"cannot read {path}: {error}")
+    points = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 3:
+            raise PostError(f"{path}:{number}: expected frequency and the loop gain's real and imaginary parts, got {line!r}")
+        try:
+            frequency, real, imaginary = (float(word) for word in words)
+        except ValueError:
+            raise PostError(f"{path}:{number}: not a number: {line!r}")
+        if not all(math.isfinite(x) for x in (frequency, real, imaginary)) or frequency <= 0:
+            raise PostError(f"{path}:{number}: the frequency must be positive and every value finite: {line!r}")
+        points.append((frequency, complex(real, imaginary)))
+    if len(points) < 2:
+        raise PostError(f"{path}: fewer than two points")
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise PostError(f"{path}: frequencies do not ascend")
+    return points
 
 
 def cmim_farads(width_um, length_um):
@@ -189,6 +217,51 @@ def band_power(points, low, high):
     return total
 
 
+def closed_loop_power(loop, frequency):
+    """|T/(1 + T)|^2, interpolated log-log between the loop points around f."""
+    for (f1, t1), (f2, t2) in zip(loop, loop[1:]):
+        if f1 <= frequency <= f2:
+            h1, h2 = abs(t1 / (1 + t1)) ** 2, abs(t2 / (1 + t2)) ** 2
+            if h1 <= 0 or h2 <= 0:
+                return 0.0
+            slope = math.log(h2 / h1) / math.log(f2 / f1)
+            return h1 * (frequency / f1) ** slope
+    raise PostError(f"{frequency:g} Hz lies outside the loop run ({loop[0][0]:g} to {loop[-1][0]:g} Hz)")
+
+
+# Grid of the loop integral: the points of both runs and at least this many a
+# decade, so that a peak between two points of a coarse run is not cut off.
+LOOP_GRID_PER_DECADE = 200
+
+# Above 100 MHz the open-loop copy's input-referred density rises with the
+# fall of its own gain, and S |T/(1 + T)|^2 falls only as 1/f up to 1 GHz.
+# The switches in series with Cs1 (about 1.4 kohm with 6 pF, a pole near
+# 19 MHz) keep that noise off the sampled charge, so the integral stops here.
+LOOP_TOP_HZ = 100e6
+
+
+def loop_noise_power(points, loop, fs_hz):
+    """W = S(fs/2) fs/2 + int S |T/(1 + T)|^2 df from fs/2 to LOOP_TOP_HZ.
+
+    The loop is taken as closed below fs/2, where the P2 loop has tens of dB
+    of gain, and the density above its white level there belongs to the
+    in-band term.
+    """
+    low = fs_hz / 2
+    high = LOOP_TOP_HZ
+    if not (points[0][0] <= low and loop[0][0] <= low and min(points[-1][0], loop[-1][0]) >= high):
+        raise PostError(f"the runs do not cover fs/2 = {low:g} Hz to {high:g} Hz")
+    count = max(2, int(LOOP_GRID_PER_DECADE * math.log10(high / low)) + 1)
+    grid = {low * (high / low) ** (k / (count - 1)) for k in range(count)}
+    grid |= {f for f, _ in points if low < f < high} | {f for f, _ in loop if low < f < high}
+    grid = sorted(grid | {low, high})
+    values = [power_at(points, f) * closed_loop_power(loop, f) for f in grid]
+    total = 0.0
+    for (f1, g1), (f2, g2) in zip(zip(grid, values), zip(grid[1:], values[1:])):
+        total += 0.5 * (g1 * f1 + g2 * f2) * math.log(f2 / f1)
+    return power_at(points, low) * low + total
+
+
 # ==============================================================================
 # Estimate
 # ==============================================================================
@@ -196,33 +269,45 @@ def band_power(points, low, high):
 def estimate(folder, temperature_c):
     folder = Path(folder)
     points = read_density(folder / "noise_psd.txt")
-    beta = read_measure(folder / "run.log", "beta")
-    gbw_hz = read_measure(folder / "run.log", "gbw_hz")
+    loop = read_loop(folder / "noise_loop.txt")
+    log = folder / "run.log"
+    beta = read_measure(log, "beta")
+    gbw_hz = read_measure(log, "gbw_hz")
+    top = read_measure(log, "ctop_f")
+    measured_cs = read_measure(log, "cs1_f")
     if not 0 < beta < 1:
         raise PostError(f"beta = {beta} lies outside 0..1")
     if gbw_hz <= 0:
         raise PostError(f"gbw_hz = {gbw_hz} is not positive")
+    if measured_cs <= 0 or top < 0:
+        raise PostError(f"cs1_f = {measured_cs} and ctop_f = {top} must be above zero and not negative")
     sampling, integrating, where = network_capacitors(folder)
+    if abs(measured_cs / sampling - 1) > 0.15:
+        raise PostError(f"Cs1 of the .ac run, {measured_cs * 1e15:.0f} fF, is not Cs1 of {where}, "
+                        f"{sampling * 1e15:.0f} fF")
 
-    # Cp is what the measured beta leaves beside Cs1 and Ci1: the OTA input,
-    # the switch junctions and the wiring at the summing node.
+    # The summing node's parasitic beside Cs1 and Ci1 sets beta and so the
+    # bandwidth of the loop, but refers no noise.
     parasitic = integrating / beta - integrating - sampling
     if parasitic < 0:
         raise PostError(f"beta = {beta} is larger than Ci1/(Ci1 + Cs1) from {where}")
 
     kelvin = temperature_c + 273.15
     ktc = 4 * BOLTZMANN * kelvin / (OSR * sampling)
-    gain = (1 + parasitic / sampling) ** 2
+    gain = (1 + top / measured_cs) ** 2
     in_band = gain * band_power(points, *BAND_HZ)
-    bandwidth = math.pi / 2 * beta * gbw_hz
-    aliased = gain * power_at(points, FS_HZ / 2) * bandwidth / OSR
+    white = loop_noise_power(points, loop, FS_HZ)
+    aliased = gain * white / OSR
     return {
         "noise_uv": math.sqrt(ktc + in_band + aliased) * 1e6,
         "ktc_uv": math.sqrt(ktc) * 1e6,
         "flicker_uv": math.sqrt(in_band) * 1e6,
         "white_uv": math.sqrt(aliased) * 1e6,
         "cs1_ff": sampling * 1e15,
+        "ctop_ff": top * 1e15,
         "cp_ff": parasitic * 1e15,
+        "referral": math.sqrt(gain),
+        "nbw_hz": white / power_at(points, FS_HZ / 2),
         "gbw_hz": gbw_hz,
         "beta": beta,
     }

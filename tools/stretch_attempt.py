@@ -8,7 +8,7 @@ product tree itself.
 
     python3 tools/stretch_attempt.py COPY --cs-units 8 --ci-units 32 [--ota-units 8]
 
-Cs1 and Ci1 keep the drawn 750 fF unit and take more of them. The lumped
+Cs1 and Ci1 keep the drawn 1.5 pF unit and take more of them. The lumped
 stage-1 capacitors of the OTA1 benches follow them. OTA1's main current path
 scales from its six units of fc_ota2 to --ota-units.
 """
@@ -19,19 +19,19 @@ import os
 import re
 import sys
 
-UNIT = "cap_cmim w=22.31u l=22.31u"
+UNIT = "cap_cmim w=31.55u l=31.55u"
 CS_UNITS = 4
 CI_UNITS = 16
 OTA_UNITS = 6
 
-# The lumps are 3 pF (Cs1) and 12 pF (Ci1) squares, each following its own
-# capacitor. The OTA noise benches' 3 pF output load stands for the series
+# The lumps are 6 pF (Cs1) and 24 pF (Ci1) squares, each following its own
+# capacitor. The OTA noise benches' 6 pF output load stands for the series
 # of Ci1 with Cs1 and Cp and follows Cs1.
 LUMPS = {
-    "benches/ota1_ac.sp": [("XCSP sump vrefp", 44.7, "cs"), ("XCSN sumn vrefn", 44.7, "cs"),
-                           ("XCIP outp sumn", 89.4, "ci"), ("XCIN outn sump", 89.4, "ci")],
-    "benches/noise_h.sp": [("XCLP op0 vcm", 44.7, "cs"), ("XCLN on0 vcm", 44.7, "cs")],
-    "benches/model/ota1.sp": [("XCLP op0 vcm", 44.7, "cs"), ("XCLN on0 vcm", 44.7, "cs")],
+    "benches/ota1_ac.sp": [("XCSP sump vrefp", 63.22, "cs"), ("XCSN sumn vrefn", 63.22, "cs"),
+                           ("XCIP outp sumn", 126.43, "ci"), ("XCIN outn sump", 126.43, "ci")],
+    "benches/noise_h.sp": [("XCLP op0 vcm", 63.22, "cs"), ("XCLN on0 vcm", 63.22, "cs")],
+    "benches/model/ota1.sp": [("XCLP op0 vcm", 63.22, "cs"), ("XCLN on0 vcm", 63.22, "cs")],
 }
 
 # OTA1 devices that carry the tail, branch and folding currents; the VIC
@@ -78,8 +78,8 @@ def resize_network(root, cs_units, ci_units):
     text = read(root, "ip/fc_sc1.spice")
     for kind, half, nets in HALVES:
         text = units(text, kind, half, nets, cs_units if kind == "CS" else ci_units)
-    text = text.replace(f"* Cs1, {CS_UNITS} x 750 fF", f"* Cs1, {cs_units} x 750 fF")
-    text = text.replace(f"* Ci1, {CI_UNITS} x 750 fF", f"* Ci1, {ci_units} x 750 fF")
+    text = text.replace(f"* Cs1, {CS_UNITS} x 1.5 pF", f"* Cs1, {cs_units} x 1.5 pF")
+    text = text.replace(f"* Ci1, {CI_UNITS} x 1.5 pF", f"* Ci1, {ci_units} x 1.5 pF")
     write(root, "ip/fc_sc1.spice", text)
 
     side = {"cs": math.sqrt(cs_units / CS_UNITS), "ci": math.sqrt(ci_units / CI_UNITS)}
@@ -140,7 +140,7 @@ def main(argv=None):
     resize_network(args.copy, args.cs_units, args.ci_units)
     if args.ota_units != OTA_UNITS:
         resize_ota(args.copy, args.ota_units)
-    print(f"{args.copy}: Cs1 {args.cs_units} x 750 fF, Ci1 {args.ci_units} x 750 fF, "
+    print(f"{args.copy}: Cs1 {args.cs_units} x 1.5 pF, Ci1 {args.ci_units} x 1.5 pF, "
           f"OTA1 {args.ota_units} units")
 
 

@@ -5,7 +5,8 @@ firstcascade OTA1 loop and noise for the model
 
 * Integrator 1 is held in P2 with DP asserted, as in noise_h, for the loop
 * gain and the feedback factor. An open-loop copy with the integrating-phase
-* load gives the input-referred noise.
+* load gives the input-referred noise, and three copies of the network give
+* Cs1 and its top-plate parasitic.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -98,6 +99,12 @@ LC0  c02 cmf0 1e12
 XCLP op0 vcm cap_cmim w=63.22u l=63.22u
 XCLN on0 vcm cap_cmim w=63.22u l=63.22u
 
+* ==============================================================================
+* Cs1 and its top-plate parasitic
+* ==============================================================================
+
+.include $ROOT/benches/top_plate.inc
+
 .nodeset v(outp)=0.6 v(outn)=0.6 v(sump)=0.6 v(sumn)=0.6 v(cmfb)=0.45
 .nodeset v(op0)=0.6 v(on0)=0.6 v(inp0)=0.6 v(inn0)=0.6 v(cmf0)=0.45
 
@@ -125,12 +132,54 @@ meas ac loop_ugf_hz when tdm_db=0 fall=1
 let beta_value = ac1.beta
 echo "beta = $&beta_value" > ota1_figures.txt
 echo "loop_ugf_hz = $&loop_ugf_hz" >> ota1_figures.txt
+let loop_re = real(tdm)
+let loop_im = imag(tdm)
+set numdgt=10
+set wr_singlescale
+unset wr_vecnames
+wrdata ota1_loop.txt loop_re loop_im
+unset wr_singlescale
+
+* ==============================================================================
+* Top plate of Cs1, one half at a time
+* ==============================================================================
+
+alter iprp ac = 0
+alter iprn ac = 0
+alter vns ac = 0
+alter vtan ac = 1
+alter vtbn ac = 1
+alter vtcp ac = 1
+ac lin 1 1k 1k
+let c_a = abs(imag(i(vtan)))/(2*pi*1e3)
+let c_b = abs(imag(i(vtbn)))/(2*pi*1e3)
+let c_c = abs(imag(i(vscn)))/(2*pi*1e3)
+let top_n = c_a - c_b - c_c
+let cs_n = c_c
+alter vtan ac = 0
+alter vtbn ac = 0
+alter vtcp ac = 0
+alter vtap ac = 1
+alter vtbp ac = 1
+alter vtcn ac = 1
+ac lin 1 1k 1k
+let c_a = abs(imag(i(vtap)))/(2*pi*1e3)
+let c_b = abs(imag(i(vtbp)))/(2*pi*1e3)
+let c_c = abs(imag(i(vscp)))/(2*pi*1e3)
+let ctop = (ac3.top_n + c_a - c_b - c_c)/2
+let cs1 = (ac3.cs_n + c_c)/2
+echo "cs1_f = $&cs1" >> ota1_figures.txt
+echo "ctop_f = $&ctop" >> ota1_figures.txt
+alter vtap ac = 0
+alter vtbp ac = 0
+alter vtcn ac = 0
+alter vns ac = 1
 
 * ==============================================================================
 * Input-referred noise
 * ==============================================================================
 
-noise v(op0, on0) vns dec 20 0.1 10meg
+noise v(op0, on0) vns dec 20 0.1 1g
 setplot previous
 set numdgt=10
 unset wr_vecnames
