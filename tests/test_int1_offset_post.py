@@ -158,3 +158,24 @@ def test_missing_netlist_fails(tmp_path):
     environment["SIGNOFF_DIR"] = str(tmp_path)
     done = subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
     assert done.returncode != 0 and "SIGNOFF_HEADER" in done.stderr
+
+
+def test_header_cut_from_the_deck(tmp_path):
+    (tmp_path / "run.sp").write_text("* run at tt\n.lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n"
+                                     ".include cells.spice\nV1 a 0 1\n")
+    environment = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    path = post.header_path(tmp_path, environment)
+    assert open(path).read() == ".lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n"
+    (tmp_path / "header.spice").write_text(".lib given.lib mos_tt\n")
+    assert post.header_path(tmp_path, environment) == str(tmp_path / "header.spice")
+
+
+def test_deck_without_a_header_fails(tmp_path):
+    environment = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    with pytest.raises(fm.MeasureError):
+        post.header_path(tmp_path, environment)
+    (tmp_path / "run.sp").write_text("* run\n.include cells.spice\n")
+    with pytest.raises(fm.MeasureError):
+        post.header_path(tmp_path, environment)

@@ -79,13 +79,33 @@ def fit_offset(runs):
             "offset_ratio": step / (a1 * OFFSET_V), "fit_rms_uv": 1e6 * rms}
 
 
+def header_path(folder, environment):
+    """The corner's header file; signoff writes none for a deck, so it is then cut from run.sp."""
+    header = Path(environment["SIGNOFF_HEADER"])
+    if header.is_file():
+        return str(header)
+    deck = Path(folder) / "run.sp"
+    try:
+        lines = deck.read_text().splitlines()
+    except OSError as error:
+        raise fm.MeasureError(f"no header at {header} and no deck to take it from: {error}") from error
+    netlist = Path(environment["SIGNOFF_NETLIST"]).name
+    ends = [number for number, line in enumerate(lines)
+            if re.match(rf"(?i)^\.include\s+\S*{re.escape(netlist)}\s*$", line)]
+    if not ends or not any(line.lower().startswith(".lib") for line in lines[:ends[0]]):
+        raise fm.MeasureError(f"{deck}: no corner header ahead of the netlist")
+    written = Path(folder) / "top_plate_header.spice"
+    written.write_text("\n".join(lines[1:ends[0]]) + "\n")
+    return str(written)
+
+
 def top_plate(folder, environment):
     """Cs1 and Ctop in farads from a run of benches/top_plate.sp in folder."""
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not environment.get(name):
             raise fm.MeasureError(f"{name} is not set")
     text = (ROOT / "benches" / "top_plate.sp").read_text()
-    for name, value in (("$SIGNOFF_HEADER", environment["SIGNOFF_HEADER"]),
+    for name, value in (("$SIGNOFF_HEADER", header_path(folder, environment)),
                         ("$SIGNOFF_NETLIST", environment["SIGNOFF_NETLIST"]), ("$ROOT", str(ROOT))):
         text = text.replace(name, value)
     deck = Path(folder) / "top_plate.sp"
