@@ -19,7 +19,7 @@ CROSSED := clockgen comparator dacdrive ota1_ac ota2_ac int1_settle startup \
            sw_ron noise_h sc2_ratio ota1_offset
 CORNERS := x_ss_cold,x_ff_hot,x_ss_bcs,x_ff_wcs
 
-.PHONY: all cosim model layout extract run test signoff crossings mode_change sweeps datasheet picture clean
+.PHONY: all cosim model layout extract run test signoff crossings mode_change noise_transient sweeps datasheet picture clean
 
 all: cosim model layout extract
 
@@ -110,6 +110,12 @@ crossings: cosim
 mode_change: cosim
 	$(SIGNOFF) sim signoff/mode_change/mode_change.toml mode_change --corner tt \
 		--out build/mode_change
+
+# OTA1's white noise as a seeded PWL through 200 clocks of integrator 1,
+# against the loop integral of the noise estimate (about an hour of CPU).
+noise_transient: extract
+	$(SIGNOFF) sim signoff/noise_transient/noise_transient.toml noise_transient --corner tt \
+		--out build/noise_transient
 
 # Parameter files from the model bench at tt and ss_hot, then the model's
 # sweeps of doc/sweeps.rst. The mismatch samples are left out, because the

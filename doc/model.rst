@@ -25,7 +25,8 @@ y2[n] = +-1 the decisions taken on them, each clock applies::
     y1[n]   = sign(v1[n] - offset1)            y2[n] = sign(v2[n] - offset2)
     d1      = k01 + kx (vin[n] + n1[n]) + kd y1[n]
     d2      = k02 + kv v1[n] + ky y1[n] + kf y2[n] + n2[n]
-    v[n+1]  = clip(settle(v[n], v[n] + d - leak(v[n])))
+    t       = v[n] + d - leak(v[n])
+    v[n+1]  = clip(t - share (t - settle(v[n], t)))
     code[n] = y1[n-1] - y2[n] + y2[n-1]
 
 The per-clock effects of each integrator are listed below.
@@ -37,14 +38,18 @@ The per-clock effects of each integrator are listed below.
    * - Effect
      - Model
    * - Finite gain
-     - leak(v) = (Cs + Cp)/Ci times the OTA's input error at v, the
+     - leak(v) = (Cs + Ctop)/Ci times the OTA's input error at v, the
        integral of 1/A over the output, with 1/A linear between the nine
-       points of the DC sweep. A constant gain A gives (Cs + Cp) v/(Ci A).
+       points of the DC sweep. A constant gain A gives
+       (Cs1 + Ctop) v/(Ci1 A1), which is a1 v/A1 within Ctop/Cs1.
    * - GBW and slew
      - The output slews at the measured rate until it is within slew x tau
        of its target, then settles with tau = 1/(2 pi f_u), f_u the loop
        unity-gain frequency with the integrating-phase load, for the rest
-       of the P2 window. What is left unsettled carries into the next clock.
+       of the P2 window. P1 recovers the charge left on the summing node's
+       own capacitance and on Ci, so only share = (Cs1 + Ctop)/(Cs1 + Cp1 +
+       Ci1) of the shortfall carries into the next clock (stage 2:
+       Cs/(Cs + Ci2), with no parasitic counted).
    * - Output limits
      - The held output stops at the limits of the DC sweep, where the gain
        has fallen to 10.
@@ -52,16 +57,27 @@ The per-clock effects of each integrator are listed below.
      - Stage 1: 4kT/Cs1 a clock at the input, both phases and both halves.
        Stage 2: (C/Ci2)^2 4kT/C at V2 for C2v, C2y and C2f.
    * - OTA1 noise
-     - (1 + Cp/Cs1) times the sum of a white part of variance S_w f_nbw a
-       clock, f_nbw = (pi/2) f_u, and a flicker part from a bank of
-       first-order filters, three poles a decade from 0.05 Hz to 0.3 fs,
-       whose density follows K/f within 0.4 dB up to 0.45 fs.
+     - (1 + Ctop/Cs1) times the sum of a white part of variance S_w f_nbw a
+       clock and a flicker part from a bank of first-order filters, three
+       poles a decade from 0.05 Hz to 0.3 fs, whose density follows K/f
+       within 0.4 dB up to 0.45 fs. S_w f_nbw is the noise that P2 leaves
+       on Cs1 (section 2).
    * - Comparator
      - A differential offset at its input.
 
 Every noise source draws from its own fixed-seed stream (xorshift64 and
 Box-Muller), so a run repeats exactly and a run without noise has the same
 decisions wherever the states agree.
+
+The summing node's own capacitance Cp1 (OTA1's input, the wiring, Ci1's
+plate and the junctions of the P2 and reset switches on that side) is never
+reset, so its charge does not move from clock to clock. An offset or noise
+voltage at OTA1's input moves V1 by a1 (1 + Ctop/Cs1) times itself a
+clock, where Ctop is the parasitic that P1 resets together with Cs1 (the
+top plate's wiring and the two switches on it). Cp1 acts only through the
+feedback factor Ci1/(Cs1 + Cp1 + Ci1), which sets the P2 loop and so the
+bandwidth of the sampled noise. The offset bench of section 5 holds this
+on transistors.
 
 2. Parameters
 =============
@@ -100,13 +116,23 @@ bench run of section 4.
      - 16150, +-1.029 V
    * - OTA1 loop f_u, slew
      - ``ota1.sp`` (Tian loop gain in P2), ``slew.sp`` (reference swap)
-     - 23.1 MHz, 16.0 V/us
-     - 1.86 MHz, 1.10 V/us
+     - 15.6 MHz, 9.9 V/us
+     - 1.19 MHz, 0.72 V/us
    * - OTA1 white, flicker K
      - ``ota1.sp``: .noise at the corner's temperature, white at fs/2, K
        from the in-band excess
      - 8.3e-17 V^2/Hz, 3.6e-12 V^2
      - 1.6e-15 V^2/Hz, 6.8e-12 V^2
+   * - OTA1 noise bandwidth f_nbw
+     - ``ota1.sp``: [S_w fs/2 + integral of S |T/(1 + T)|^2 from fs/2 to
+       100 MHz] / S_w, with T the Tian loop gain
+     - 33.6 MHz (2.15 f_u)
+     - 1.90 MHz (1.60 f_u)
+   * - Ctop
+     - ``ota1.sp`` with ``top_plate.inc``: three copies of fc_sc1 at 1 kHz,
+       scaled to the netlist's Cs1
+     - 246 fF (4.10 % of Cs1)
+     - 246 fF
    * - OTA2 gain at 0 V, f_u, slew
      - ``ota_gain.sp``, ``ota2.sp``, ``slew.sp``
      - 2170, 15.2 MHz, 16.8 V/us
@@ -119,8 +145,23 @@ bench run of section 4.
    * - Cs1, Ci1, C2v, C2y, C2f, Ci2
      - read from the netlist with the typical cap_cmim density; Cp1 from
        the feedback factor of ``ota1.sp``
-     - Cp1 = 1.50 pF
-     - Cp1 from the mode's own run
+     - Cs1 = 5.99 pF, Cp1 = 1.69 pF
+     - Cp1 = 1.36 pF
+
+Ctop is read at a summing-node port of three copies of fc_sc1: with P2
+closed and the bottom plates on the references (Cs1 + Ctop + the summing
+node's own part), with P1 closed (the summing node's own part), and with
+P2 closed and the bottom plate driven (Cs1 alone). The closed P2 switch's
+channel is counted in Ctop. The white density is taken at fs/2, and above
+fs/2 the measured density is weighted by the closed P2 loop. The integral
+stops at 100 MHz, because above it the open-loop input-referred density
+rises with the fall of the OTA's own gain and S |T/(1 + T)|^2 falls only as
+1/f, while the switches in series with Cs1 (about 1.4 kohm with 6 pF, a
+pole near 19 MHz) keep that noise off the sampled charge. The flicker
+coefficient is fitted over the band of the SNDR figures and then held to
+the measured density over a band a decade wider below and four times wider
+above, where its power may differ by no more than 1 dB (0.01 dB at tt in
+both modes).
 
 The integrator coefficients do not depend on the bias, so mode L takes
 them from the mode H transient and saves that run. Note the following
@@ -146,8 +187,10 @@ figures of the rows below. Each SNDR takes 16 x 16384 clocks, decimated by
 16 with a sinc^3 filter, and a 16384-point Blackman-Harris FFT of the
 decimated stream, with the tone in +-4 bins and the DC lobe (bins 0 to 3)
 left out (``tools/fc_spectrum.py``). At a corner it runs mode H at -6 dBFS
-and 1 kHz, a level sweep from -100 to 0 dBFS, and mode L at -6 dBFS and
-100 Hz. A mismatch sample runs mode H at -6 dBFS alone.
+and 1 kHz (bin 128), a level sweep from -100 to 0 dBFS, and mode L at
+-6 dBFS and 100.0977 Hz (bin 205). Both tones lie on a bin, because a tone
+between bins (100 Hz is bin 204.8) leaks through the window and read
+0.4 dB low. A mismatch sample runs mode H at -6 dBFS alone.
 
 .. list-table::
    :header-rows: 1
@@ -163,9 +206,12 @@ and 1 kHz, a level sweep from -100 to 0 dBFS, and mode L at -6 dBFS and
      - in-band error power with noise less that of the same run without
        noise, referred to the input
    * - ``noise_estimate_h_uv``
-     - the .noise-based estimate over the same band:
-       [4kT/Cs1 + (1 + Cp/Cs1)^2 S_w f_nbw] B/(fs/2) + (1 + Cp/Cs1)^2
-       (integral of S - S_w over B) + stage 2's kT/C, shaped
+     - the .noise-based estimate over the same band, computed from the
+       block runs' density, loop gain and capacitors and not from the
+       parameter file: [4kT/Cs1 + (1 + Ctop/Cs1)^2 W] B/(fs/2) +
+       (1 + Ctop/Cs1)^2 (integral of S - S_w over B) + stage 2's kT/C,
+       shaped, with W = S_w fs/2 + integral of S |T/(1 + T)|^2 df from
+       fs/2 to 100 MHz
    * - ``noise_h_diff_db``
      - the model's circuit noise over the estimate, in dB
    * - ``c_v``
@@ -184,46 +230,135 @@ with the wrong sign leaves the mean within 0.1 % but moves kv by 200 %
 ==========
 
 The table below gives the model bench's figures at tt from one
-``signoff sim signoff/firstcascade.toml model --corner tt`` run of the
-tree of commit 67a545d, with the drawn first integrator's extraction and every other block
-from its schematic. The figures of every corner are in the datasheet (firstcascade
-datasheet, section 5), from the CI run that it names, and the sweeps of
-the model in the firstcascade model sweeps document.
+``signoff sim signoff/firstcascade.toml model --corner tt --samples 0`` run
+of the tree of commit 324eced (Cs1 = 6 pF, Ci1 = 24 pF), with the drawn
+first integrator's extraction and every other block from its schematic.
+The column "before" is the same run of the tree of commit 04fbe0e, whose
+model referred OTA1's noise by (1 + Cp1/Cs1), leaked (Cs1 + Cp1)/(Ci1 A1),
+carried the whole P2 shortfall and took f_nbw = (pi/2) f_u. The mismatch
+samples were not run. The figures of every corner are in the datasheet
+(firstcascade datasheet, section 5), from the CI run that it names, and the
+sweeps of the model in the firstcascade model sweeps document. Both come
+from the earlier model and Cs1 = 3 pF until they are run again.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 15 15 15 15
 
    * - Figure
      - Mode H
+     - Mode H, before
      - Mode L
+     - Mode L, before
    * - SNDR at -6 dBFS (limit 78 dB)
-     - 82.7 dB
-     - 81.6 dB
+     - 84.9 dB
+     - 84.3 dB
+     - 84.3 dB
+     - 83.1 dB
    * - SNDR without circuit noise
-     - 88.2 dB
-     - 85.7 dB
+     - 87.9 dB
+     - 88.0 dB
+     - 87.6 dB
+     - 86.6 dB
    * - Model's in-band circuit noise / .noise estimate
-     - 12.5 / 11.9 uV (+0.43 dB)
-     - 13.4 / 13.8 uV (-0.25 dB)
+     - 8.48 / 8.26 uV (+0.22 dB)
+     - 9.36 / 9.04 uV (+0.31 dB)
+     - 9.02 / 9.48 uV (-0.43 dB)
+     - 11.00 / 10.75 uV (+0.20 dB)
    * - Dynamic range (stretch 86 dB)
-     - 87.8 dB
+     - 90.1 dB
+     - 89.7 dB
+     -
      -
    * - SNDR at 0 dBFS, peak
-     - 88.4 dB, 88.7 dB at -0.5 dBFS
+     - 89.4 dB, 90.7 dB at -0.5 dBFS
+     - 89.1 dB, 90.0 dB
      -
-   * - SNDR over eight mismatch samples
-     - 82.8 to 83.3 dB
      -
    * - E1 weight c_v
-     - 0.9931
+     - 0.9935
+     - 0.9935
+     -
      -
 
-The SNDR of the 84 dB stretch row is 1.3 dB short at tt. The circuit
-noise is the mean in-band error power of four seeds less that of the run
-without noise, because noise dithers the quantization error that a single
-noise-free run leaves tonal. The SNDR of one seed moved by 0.3 dB between
-two runs whose flicker coefficients differed in the fifth digit, which is
-the scatter of one 16384-point record. The model does
-not overload at 0 dBFS, because stage 2 swings about +-0.24 V differential
-there, inside the gain table's high-gain region.
+The mode L tone moved from 100 Hz to bin 205, which alone gains about
+0.4 dB, and the referral and the noise bandwidth move the circuit noise. The
+circuit noise is the mean in-band error power of four seeds less that of
+the run without noise, because noise dithers the quantization error that a
+single noise-free run leaves tonal. The SNDR of one seed moved by 0.3 dB
+between two runs whose flicker coefficients differed in the fifth digit,
+which is the scatter of one 16384-point record. The model does not overload
+at 0 dBFS, because stage 2 swings about +-0.24 V differential there, inside
+the gain table's high-gain region.
+
+The noise_h row (``tools/noise_post.py``, extracted integrator, 70 C)
+follows the same referral and noise bandwidth. The table below gives its
+terms from ``signoff sim signoff/firstcascade.toml noise_h --corner
+tt,ss_hot`` of the same two trees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Corner
+     - kT/C
+     - Flicker
+     - White
+     - Total (limit 16 uV)
+     - Before
+   * - tt
+     - 4.97 uV
+     - 5.65 uV
+     - 5.30 uV
+     - 9.20 uV
+     - 10.23 uV
+   * - ss_hot
+     - 4.97 uV
+     - 5.75 uV
+     - 5.83 uV
+     - 9.58 uV
+     - 10.18 uV
+
+The referral 1 + Ctop/Cs1 reads 1.041 at tt and 1.034 at ss_hot, against
+1.28 and 1.26 for (1 + Cp/Cs1), and f_nbw reads 28.7 and 36.4 MHz against
+(pi/2) beta GBW = 21.4 and 21.7 MHz.
+
+5. Transistor checks
+====================
+
+5.1 Offset in series with OTA1's input
+--------------------------------------
+
+The offset bench (``benches/int1_offset.sp``, ``tools/int1_offset_post.py``)
+wires the extracted fc_ota1 and fc_sc1 as fc_integrator1 wires them, with a
+source between the network's SUMP and OTA1's positive input, the real clock
+generator, stage 2 and the comparator as load. It runs ten clocks of the
+model's coefficient pattern at +1 mV and again at -1 mV and fits every
+clock's step of V1 in both runs at once to the input, the decision, V1 and
+the sign of the offset. Its post script measures Cs1 and Ctop at the same
+corner (``benches/top_plate.sp``). The row ``offset_step`` holds the step
+over 2 a1 (1 + Ctop/Cs1) mV within 2 %. The table below gives the runs of
+``signoff sim signoff/firstcascade.toml int1_offset`` at commit 324eced.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - a1
+     - Step over 2 a1 mV
+     - 1 + Ctop/Cs1
+     - Row figure
+   * - tt
+     - 0.24986
+     - 1.0419
+     - 1.0410
+     - 1.0009
+   * - ss_hot
+     - 0.24964
+     - 1.0383
+     - 1.0336
+     - 1.0046
+
+A referral by (1 + Cp1/Cs1) would read 1.28, and the step matches
+Cs1/Ci1 alone only within the 4 % of Ctop.

@@ -43,7 +43,10 @@ scaled by one factor so that its gain at 0 V takes the value of the row.
 The end points, where the gain has collapsed to 10 at the output limits,
 are kept, and no inner point is scaled below 10, so the clipping of the
 model does not change. The model's pole error of integrator 1 is
-mu = (Cs1 + Cp1)/(Ci1 A1). The measured E1 leakage is the in-band error of
+mu = (Cs1 + Ctop)/(Ci1 A1), with Ctop the parasitic that P1 resets
+together with Cs1, because the rest of the summing node is never reset. The
+tables and curves of this document were made with the earlier form
+(Cs1 + Cp1)/(Ci1 A1) and are not yet regenerated. The measured E1 leakage is the in-band error of
 the run without noise less that of a run with a gain of 1e12. The table
 below gives the sweep at tt, mode H.
 
@@ -187,7 +190,9 @@ the budget and the operating notes of firstcascade architecture, sections
      - Model
    * - Pole error of integrator 1
      - mu = a1/A1
-     - mu = (Cs1 + Cp1)/(Ci1 A1), 1.5 times larger (Cp1 = 1.50 pF), +3.5 dB
+     - mu = (Cs1 + Ctop)/(Ci1 A1), 1.04 times larger at tt (Ctop = 4.1 %
+       of Cs1), +0.4 dB. The tables above took (Cs1 + Cp1)/(Ci1 A1), 1.5
+       times larger, +3.5 dB
    * - In-band power of E1
      - white, 1/(3 OSR)
      - 1.9 dB below white; (1 - z^-1) E1 2.3 dB below

@@ -1,0 +1,171 @@
+firstcascade integrator 1 with a seeded noise source at OTA1's input
+* ------------------------------------------------------------------------------
+* noise_transient.sp    integrator 1 transient with OTA1's white noise as PWL
+* ------------------------------------------------------------------------------
+
+* OTA1 and fc_sc1 are wired as in fc_integrator1, with VNOISE between the
+* network's SUMP and OTA1's positive input, as VOS in int1_offset. The
+* input sits at mid-scale and Y1 alternates, so that V1 toggles about zero
+* and each clock's step carries the noise that P2 leaves on Cs1 and Ctop.
+* tools/noise_transient.py writes the PWL, sets the clock count and fits
+* the record.
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/ip/fc_integrator2.spice
+
+.param tclk    = {1/2.048meg}
+.param tstart  = 20n
+.param nreset  = 3
+.param nclocks = 200
+.param trel    = {tstart + (nreset - 0.25)*tclk}
+.param tstop   = {tstart + (nreset + nclocks)*tclk + 3*tclk/4}
+.csparam tclk  = {tclk}
+.csparam tstop = {tstop}
+
+* Clock k after reset starts at t0 + k tclk. The decision moves 2.5 ns
+* after CLK falls.
+.param t0   = {tstart + nreset*tclk}
+.param ty   = {t0 + tclk/2 + 2.5n}
+.param edge = 0.5n
+
+* ==============================================================================
+* Supply, references and bias current
+* ==============================================================================
+
+Vdd    vdd_src  0 {vdd}
+Rdd    vdd_src  vdd 50
+Cdd    vdd      0   1n
+Vrefp  refp_src 0 0.9
+Rrefp  refp_src vrefp 100
+Vrefn  refn_src 0 0.3
+Rrefn  refn_src vrefn 100
+Vcm    cm_src   0 0.6
+Rcm    cm_src   vcm 100
+Iref   0 iref 5u
+Riref  iref 0 20meg
+Vmode  mode_src 0 {vdd}
+Rmode  mode_src mode_h 1k
+
+* ==============================================================================
+* Input, clock, decisions and reset
+* ==============================================================================
+
+* input at mid-scale
+Vinp   inp_src 0 0.6
+Rinp   inp_src vinp 1k
+Vinn   inn_src 0 0.6
+Rinn   inn_src vinn 1k
+
+* Each CLK edge is two half-swing ramps in series, so that no timestep
+* crosses a whole gate transition in one trial.
+Vclk   clk_src clk_mid pulse(0 {vdd/2} {tstart} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
+Vclk2  clk_mid 0 pulse(0 {vdd/2} {tstart + 0.5n} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
+Rclk   clk_src clk 50
+.include $ROOT/benches/step_grid.inc
+Xgrid  0 bench_step_grid t0={tstart} half={tclk/2}
+
+* Y1 alternates every clock after reset, so that V1 toggles about zero.
+* Y2 is held.
+Vy1    y1_src 0 pulse(0 {vdd} {ty} {edge} {edge} {tclk - edge} {2*tclk})
+Ry1    y1_src y1 1k
+Vy2    y2_src 0 {vdd}
+Ry2    y2_src y2 1k
+
+Vrst   rst_src 0 pwl(0 {vdd} {trel} {vdd} {trel + 0.5n} {vdd/2} {trel + 1n} 0)
+Rrst   rst_src rst 1k
+
+* ==============================================================================
+* Integrator 1 with the noise source, and its neighbours
+* ==============================================================================
+
+Xbias  iref mode_h vbn vbp vbpc vbnc vdd 0 fc_bias
+Xclock clk rst p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 fc_clockgen
+Xdac1  y1 p2d dp dpb dn dnb vdd 0 fc_dacdrive
+
+Xota1  inp sumn v1p v1n cmfb1 vbn vbp vbpc vbnc vdd 0 fc_ota1
+* VNOISE inp sump pwl(...), written by tools/noise_transient.py
+.include noise_pwl.inc
+Xsc1   vinp vinn vrefp vrefn vcm sump sumn v1p v1n cmfb1 vbn
++      p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst vdd 0 fc_sc1
+
+* The wires that join OTA1 to its network lie only in the extracted
+* integrator, 9 to 12 fF on each of these nodes (as in noise_h).
+Cw_inp  inp  0 10f
+Cw_sumn sumn 0 10f
+Cw_v1po v1p  0 12f
+Cw_v1no v1n  0 12f
+
+Xcmp1  v1p v1n strobe rst q1 q1b vdd 0 fc_comparator
+Xint2  v1p v1n vrefp vrefn vcm v2p v2n vbn vbp vbpc vbnc
++      p1 p1b p1d p1db p2 p2b p2d p2db ap apb an anb fp fpb fn fnb rst vdd 0 fc_integrator2
+Xcmp2  v2p v2n strobe rst q2 q2b vdd 0 fc_comparator
+Xdac2y y1 p2d ap apb an anb vdd 0 fc_dacdrive
+Xdac2f y2 p2d fp fpb fn fnb vdd 0 fc_dacdrive
+
+* wire loads of fc_modulator
+Cw_v1p    v1p    0 20f
+Cw_v1n    v1n    0 20f
+Cw_v2p    v2p    0 8f
+Cw_v2n    v2n    0 8f
+Cw_vbn    vbn    0 40f
+Cw_vbp    vbp    0 40f
+Cw_vbpc   vbpc   0 40f
+Cw_vbnc   vbnc   0 40f
+Cw_p1     p1     0 40f
+Cw_p1b    p1b    0 40f
+Cw_p1d    p1d    0 40f
+Cw_p1db   p1db   0 40f
+Cw_p2     p2     0 40f
+Cw_p2b    p2b    0 40f
+Cw_p2d    p2d    0 40f
+Cw_p2db   p2db   0 40f
+Cw_strobe strobe 0 15f
+Cw_y1     y1     0 15f
+Cw_y2     y2     0 15f
+Cw_dp     dp     0 15f
+Cw_dpb    dpb    0 15f
+Cw_dn     dn     0 15f
+Cw_dnb    dnb    0 15f
+Cw_ap     ap     0 10f
+Cw_apb    apb    0 10f
+Cw_an     an     0 10f
+Cw_anb    anb    0 10f
+Cw_fp     fp     0 10f
+Cw_fpb    fpb    0 10f
+Cw_fn     fn     0 10f
+Cw_fnb    fnb    0 10f
+Cq1       q1     0 15f
+Cq2       q2     0 15f
+
+* ==============================================================================
+* Analysis
+* ==============================================================================
+
+* floating plates in the non-overlap gap, as in int1_settle
+.options rshunt=1e12
+
+.control
+save clk rst p2 v1p v1n sump sumn y1 vdd
+let step = tclk/16
+tran $&step $&tstop
+let tend = time[length(time) - 1]
+if tend < 0.999*tstop
+  echo "noise_transient: transient stopped at $&tend s"
+  quit 1
+end
+let clock = v(clk)
+let reset = v(rst)
+let phase2 = v(p2)
+let v1 = v(v1p) - v(v1n)
+let vsum = v(sump) - v(sumn)
+let dec1 = v(y1)
+let supply = v(vdd)
+set numdgt=16
+set wr_singlescale
+set wr_vecnames
+wrdata noise_transient.txt clock reset phase2 v1 vsum dec1 supply
+rusage all
+.endc
+
+.end
