@@ -4,10 +4,12 @@ OTA1 noise and integrating-phase feedback, mode H
 * ------------------------------------------------------------------------------
 
 * The deck writes OTA1's differential input-referred noise density to
-* noise_psd.txt and the integrating phase's loop gain to noise_loop.txt, and
-* prints beta, GBW, Cs1 and the top-plate parasitic Ctop. ngspice has no
-* periodic noise analysis, so the in-band noise of the clocked integrator is
-* estimated afterwards from these (tools/noise_post.py).
+* noise_psd.txt, the integrating phase's loop gain to noise_loop.txt and
+* the transfer from OTA1's input to the top plates of Cs1 to noise_top.txt
+* (read by tools/noise_transient.py), and prints beta, GBW, Cs1 and the
+* top-plate parasitic Ctop. ngspice has no periodic noise analysis, so the
+* in-band noise of the clocked integrator is estimated afterwards from these
+* (tools/noise_post.py).
 
 * ==============================================================================
 * Supplies, references and bias
@@ -56,7 +58,11 @@ XSC1 vinp vinn vrefp vrefn vcm sump sumn outp outn cmfb vbn
 +    p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst vdd 0 fc_sc1
 
 * OTA1 with Tian probes at its outputs
-XOTA sump sumn xp xn cmfb vbn vbp vbpc vbnc vdd 0 fc_ota1
+XOTA inx sumn xp xn cmfb vbn vbp vbpc vbnc vdd 0 fc_ota1
+
+* source in series with OTA1's input, as in int1_offset, for the transfer
+* from OTA1's input to the top plates of Cs1
+VNX  inx  sump dc 0 ac 0
 VPRP xp outp dc 0 ac 1
 VPRN xn outn dc 0 ac -1
 IPRP 0  xp   dc 0 ac 0
@@ -188,6 +194,20 @@ echo cs1_f = $&cs1
 alter vtap ac = 0
 alter vtbp ac = 0
 alter vtcn ac = 0
+
+* ==============================================================================
+* Transfer from OTA1's input to the top plates of Cs1 in P2
+* ==============================================================================
+
+alter vnx ac = 1
+ac dec 20 1k 1g
+let top_re = real(v(xsc1.topn) - v(xsc1.topp))
+let top_im = imag(v(xsc1.topn) - v(xsc1.topp))
+set wr_singlescale
+wrdata noise_top.txt top_re top_im
+unset wr_singlescale
+alter vnx ac = 0
+
 alter vns ac = 1
 noise v(op0, on0) vns dec 50 1 1g
 setplot previous

@@ -119,3 +119,13 @@ def test_missing_netlist_fails(tmp_path):
 def test_missing_folder_fails():
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     assert subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True).returncode != 0
+
+
+def test_predicted_power_of_a_transfer():
+    white = 1e-16
+    crossover = 10e6
+    transfer = [(f, 1 / (1 + 1j * f / crossover)) for f in np.logspace(3, 9, 121)]
+    assert nt.predicted_power(white, transfer, closed=False) == pytest.approx(
+        nt.predicted_power(white, one_pole(crossover)), rel=1e-3)
+    with pytest.raises(nt.TransientError):
+        nt.transfer_power(transfer, 2e9)

@@ -10,7 +10,9 @@ density S_w and T(f). A PWL source drawn from a fixed seed, with density
 SCALE S_w, then sits at OTA1's input in a transient of integrator 1
 (benches/noise_transient.sp). Each clock's step of V1, fitted free of its
 deterministic part, carries a1 (1 + Ctop/Cs1) times the noise that P2 left
-on Cs1. Its variance is compared with int S_pwl |T/(1 + T)|^2 df.
+on Cs1. Its variance is compared with int S_pwl |T/(1 + T)|^2 df, the
+loop integral of the noise estimate, and with int S_pwl |H|^2 df, H the
+.ac transfer from OTA1's input to the top plates of Cs1 in P2.
 """
 
 import argparse
@@ -94,11 +96,25 @@ def write_pwl(path, samples):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def predicted_power(white, loop):
-    """int S_pwl |T/(1 + T)|^2 df from 0 to the end of the loop run, the loop closed below its start."""
+def transfer_power(transfer, frequency):
+    """|H|^2 of a (frequency, complex H) run, interpolated log-log."""
+    for (f1, h1), (f2, h2) in zip(transfer, transfer[1:]):
+        if f1 <= frequency <= f2:
+            p1, p2 = max(abs(h1) ** 2, 1e-300), max(abs(h2) ** 2, 1e-300)
+            return p1 * (frequency / f1) ** (math.log(p2 / p1) / math.log(f2 / f1))
+    raise TransientError(f"{frequency:g} Hz lies outside the transfer run")
+
+
+def predicted_power(white, loop, closed=True):
+    """int S_pwl |H|^2 df from 0 to the end of the run, H flat below its start.
+
+    H is T/(1 + T) of the loop run, or with closed False the run's own
+    transfer from OTA1's input to the top plates.
+    """
     low, high = loop[0][0], loop[-1][0]
     grid = np.logspace(math.log10(low), math.log10(high), 4001)
-    closed = np.array([noise_post.closed_loop_power(loop, f) for f in grid])
+    power = noise_post.closed_loop_power if closed else transfer_power
+    closed = np.array([power(loop, f) for f in grid])
     values = pwl_density(white, grid) * closed
     lowest = pwl_density(white, np.linspace(0, low, 101))
     below = float(np.trapezoid(lowest, np.linspace(0, low, 101)))
@@ -171,9 +187,10 @@ def measure(folder, environment, clocks=CLOCKS):
         (ROOT / "benches" / "noise_h.sp").read_text().split("\n", 1)[1]
     (folder / "noise_h_body.sp").write_text("OTA1 noise and P2 loop\n" + loop_deck)
     run_deck(folder, "noise_h", deck_text(folder / "noise_h_body.sp", environment),
-             ["noise_psd.txt", "noise_loop.txt"])
+             ["noise_psd.txt", "noise_loop.txt", "noise_top.txt"])
     density = noise_post.read_density(folder / "noise_psd.txt")
     loop = noise_post.read_loop(folder / "noise_loop.txt")
+    top_transfer = noise_post.read_loop(folder / "noise_top.txt")
     white = noise_post.power_at(density, FS_HZ / 2)
     top = noise_post.read_measure(folder / "noise_h.log", "ctop_f")
     sampling = noise_post.read_measure(folder / "noise_h.log", "cs1_f")
@@ -194,6 +211,7 @@ def measure(folder, environment, clocks=CLOCKS):
     a1 = -kd / vref
     measured = variance / (a1 * referral) ** 2
     predicted = predicted_power(white, loop)
+    predicted_top = predicted_power(white, top_transfer, closed=False)
     return {
         "clocks": len(v1) - 1,
         "white_v2_per_hz": white,
@@ -204,6 +222,8 @@ def measure(folder, environment, clocks=CLOCKS):
         "sampled_v2": measured,
         "predicted_v2": predicted,
         "ratio_db": 10 * math.log10(measured / predicted),
+        "predicted_top_v2": predicted_top,
+        "ratio_top_db": 10 * math.log10(measured / predicted_top),
         "nbw_pwl_hz": predicted / (SCALE * white),
     }
 
