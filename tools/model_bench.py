@@ -133,9 +133,12 @@ def noise_figures(folder, mode, params_path, params, noisy):
         tone_run(folder, params_path, params, mode, LEVEL_DBFS, True, f"{mode}_m6_seed{seed}", seed)["error_power_fs2"]
         for seed in NOISE_SEEDS if seed != NOISE_SEED]
     measured = (np.mean(powers) - clean["error_power_fs2"]) * params["vref_v"] ** 2
+    try:
+        temperature = float(environment_value("SIGNOFF_TEMP"))
+    except ValueError as error:
+        raise BenchError(f"SIGNOFF_TEMP is not a number: {error}") from error
     estimate = mp.noise_estimate_v2(os.path.join(folder, f"blocks_{mode}"), environment_value("SIGNOFF_NETLIST"),
-                                    float(environment_value("SIGNOFF_TEMP")), params["fs_hz"],
-                                    noisy["band_low_hz"], noisy["band_high_hz"])
+                                    temperature, params["fs_hz"], noisy["band_low_hz"], noisy["band_high_hz"])
     if estimate <= 0:
         raise BenchError(f"the noise estimate of mode {mode.upper()} is not positive")
     if measured <= 0:

@@ -672,8 +672,6 @@ def main(argv=None):
         blocks = Path(folder) / f"blocks_{args.mode}"
         params = characterise(args.mode, blocks)
         write_params(params, args.out)
-        noise = Path(args.out).parent / f"ota1_noise_{args.mode}.txt"
-        np.savetxt(noise, noise_table(blocks), fmt="%.10e")
     except (ParamsError, OSError) as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1
