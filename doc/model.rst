@@ -189,8 +189,9 @@ decimated stream, with the tone in +-4 bins and the DC lobe (bins 0 to 3)
 left out (``tools/fc_spectrum.py``). At a corner it runs mode H at -6 dBFS
 and 1 kHz (bin 128), a level sweep from -100 to 0 dBFS, and mode L at
 -6 dBFS and 100.0977 Hz (bin 205). Both tones lie on a bin, because a tone
-between bins (100 Hz is bin 204.8) leaks through the window and read
-0.4 dB low. A mismatch sample runs mode H at -6 dBFS alone.
+between bins leaks through the window: without noise, the ideal cascade of
+``tests/cases/model_ideal_l.txt`` reads 87.4 dB at 100 Hz (bin 204.8) and
+88.7 dB at bin 205. A mismatch sample runs mode H at -6 dBFS alone.
 
 .. list-table::
    :header-rows: 1
@@ -281,8 +282,8 @@ from the earlier model and Cs1 = 3 pF until they are run again.
      -
      -
 
-The mode L tone moved from 100 Hz to bin 205, which alone gains about
-0.4 dB, and the referral and the noise bandwidth move the circuit noise. The
+The mode L tone moved from 100 Hz to bin 205, and the referral and the
+noise bandwidth move the circuit noise. The
 circuit noise is the mean in-band error power of four seeds less that of
 the run without noise, because noise dithers the quantization error that a
 single noise-free run leaves tonal. The SNDR of one seed moved by 0.3 dB

@@ -19,7 +19,8 @@ at tt and ss_hot for the parameter files and then the sweeps.
 
 Every SNDR is taken as the model bench takes it, from 16 x 16384 clocks, a
 sinc^3 decimation by 16 and a 16384-point Blackman-Harris FFT. The tone is
-at -6 dBFS, 1 kHz in mode H and 100 Hz in mode L, unless a level is named.
+at -6 dBFS, 1 kHz in mode H and 100 Hz in mode L (the model bench now
+takes 100.0977 Hz, bin 205), unless a level is named.
 Runs with noise use seed 1. Every figure below comes from the model, with
 parameters from ngspice runs of the blocks (the drawn first integrator from
 its extraction, every other block from its schematic). The tables below

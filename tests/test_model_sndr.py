@@ -17,7 +17,8 @@ import model_bench  # noqa: E402
 ROOT = os.path.join(HERE, "..")
 CASES = os.path.join(HERE, "cases")
 MODEL = os.path.join(os.environ.get("FC_MODEL_BUILD", os.path.join(ROOT, "build", "model")), "fc_model")
-MODES = {"h": (2.048e6, 1000.0, 8e3), "l": (128e3, 100.0, 500.0)}
+MODES = {mode: (fs_hz, model_bench.MODES[mode]["tone_hz"], model_bench.MODES[mode]["band_hz"])
+         for mode, fs_hz in (("h", 2.048e6), ("l", 128e3))}
 
 
 def measure(tmp_path, params_path, mode, noise, tag):
@@ -64,8 +65,9 @@ def test_ideal_cascade_reads_the_textbook_figure(tmp_path, mode):
 def test_ideal_cascade_figures_as_measured(tmp_path):
     assert measure(tmp_path, os.path.join(CASES, "model_ideal_h.txt"), "h", False, "h")["sndr_db"] \
         == pytest.approx(91.7, abs=0.3)
+    # mode L at bin 205; the earlier 100 Hz, bin 204.8, read 87.4 dB from window leakage
     assert measure(tmp_path, os.path.join(CASES, "model_ideal_l.txt"), "l", False, "l")["sndr_db"] \
-        == pytest.approx(87.4, abs=0.3)
+        == pytest.approx(88.7, abs=0.3)
 
 
 # ==============================================================================
