@@ -363,3 +363,47 @@ over 2 a1 (1 + Ctop/Cs1) mV within 2 %. The table below gives the runs of
 
 A referral by (1 + Cp1/Cs1) would read 1.28, and the step matches
 Cs1/Ci1 alone only within the 4 % of Ctop.
+
+5.2 White noise through an integrator transient
+-----------------------------------------------
+
+``make noise_transient`` (``tools/noise_transient.py``, configuration
+``signoff/noise_transient/noise_transient.toml``, not part of CI) checks
+the white term once. It runs ``benches/noise_h.sp`` at the corner for S_w,
+the P2 loop gain T and the transfer H from OTA1's input to the top plates
+of Cs1, and then a transient of the extracted fc_ota1 and fc_sc1 wired as
+in the offset bench (``benches/noise_transient.sp``), with mid-scale input
+and alternating Y1, in which the offset source is a PWL. The PWL holds a
+new normal sample every 4 ns, drawn with numpy's default generator from
+seed 20261, with a density of 400 S_w (2.04 mV rms), so that the sampled
+noise stands well above the simulator's error while OTA1 stays linear.
+Each clock's step of V1, with V1 and the summing node averaged over a
+window of P1, is fitted to the decision and to the summing node on both
+sides of the step, and the residual is referred to OTA1's input by
+a1 (1 + Ctop/Cs1). The table below gives the run at tt (27 C) at commit
+f68c094, 199 clocks after three of reset, which took 31 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - Value
+     - Against the transient
+   * - Noise that P2 leaves on Cs1, from the transient
+     - 5.38e-7 V^2
+     -
+   * - Integral of S_pwl |T/(1 + T)|^2, the estimate's form
+     - 8.06e-7 V^2
+     - -1.76 dB
+   * - Integral of S_pwl |H|^2, H the .ac transfer to the top plates
+     - 6.43e-7 V^2
+     - -0.78 dB
+
+The variance of 199 steps scatters by about 10 % (0.44 dB). The loop
+integral of the estimate therefore overstates the white noise that P2
+leaves on Cs1 by about 1.8 dB for a source that is flat to 80 MHz, while
+the transfer to the top plates, which holds the switches in series with
+Cs1, comes within 0.8 dB. The estimate and the model keep the loop
+integral, which errs on the safe side. A PWL holds no flicker and no rise
+of the density above 20 MHz, so the check covers neither.
