@@ -400,7 +400,10 @@ f68c094, 199 clocks after three of reset, which took 31 CPU minutes.
      - 6.43e-7 V^2
      - -0.78 dB
 
-The variance of 199 steps scatters by about 10 % (0.44 dB). The loop
+The transfer H comes from the noise_h deck of commit 63c9cb8, run
+afterwards on the same header and netlist, and the script now prints both
+comparisons (``ratio_db``, ``ratio_top_db``). The variance of 199 steps
+scatters by about 10 % (0.44 dB). The loop
 integral of the estimate therefore overstates the white noise that P2
 leaves on Cs1 by about 1.8 dB for a source that is flat to 80 MHz, while
 the transfer to the top plates, which holds the switches in series with
