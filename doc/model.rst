@@ -69,13 +69,14 @@ Every noise source draws from its own fixed-seed stream (xorshift64 and
 Box-Muller), so a run repeats exactly and a run without noise has the same
 decisions wherever the states agree.
 
-The summing node's own capacitance Cp1 (OTA1's input, the wiring, Ci1's
-plate and the junctions of the P2 and reset switches on that side) is never
+The summing node's own capacitance (OTA1's input, the wiring, Ci1's plate
+and the junctions of the P2 and reset switches on that side) is never
 reset, so its charge does not move from clock to clock. An offset or noise
 voltage at OTA1's input moves V1 by a1 (1 + Ctop/Cs1) times itself a
 clock, where Ctop is the parasitic that P1 resets together with Cs1 (the
-top plate's wiring and the two switches on it). Cp1 acts only through the
-feedback factor Ci1/(Cs1 + Cp1 + Ci1), which sets the P2 loop and so the
+top plate's wiring and the two switches on it). Cp1, which the model takes
+from the measured feedback factor Ci1/(Cs1 + Cp1 + Ci1) and which holds
+Ctop too, acts only through that factor. It sets the P2 loop and so the
 bandwidth of the sampled noise. The offset bench of section 5 holds this
 on transistors.
 
