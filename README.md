@@ -225,6 +225,7 @@ command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 | `make picture` | Draws `doc/fc_integrator1_layout.png` from the GDS with KLayout. |
 | `make crossings` | Each block's shortest bench at the crossings of the supply and temperature ranges and of the passives against the transistors, outside CI (`doc/crossings.rst`). |
 | `make mode_change` | The whole modulator through mode H, mode L and mode H again, with 64 reset clocks after each change, outside CI. |
+| `make noise_transient` | OTA1's white noise as a seeded PWL at its input through 199 clocks of the extracted first integrator at tt, against the loop integral of the noise estimate (`doc/model.rst`, section 5.2). It took 31 CPU minutes. Outside CI. |
 | `sh flow/run_flow.sh` | fc_cancel through the stock OpenROAD flow, printing slack and route violations. |
 
 `make run` took 17.8 CPU minutes and 17.6 minutes in a fresh clone of commit
