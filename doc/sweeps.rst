@@ -19,7 +19,8 @@ at tt and ss_hot for the parameter files and then the sweeps.
 
 Every SNDR is taken as the model bench takes it, from 16 x 16384 clocks, a
 sinc^3 decimation by 16 and a 16384-point Blackman-Harris FFT. The tone is
-at -6 dBFS, 1 kHz in mode H and 100 Hz in mode L, unless a level is named.
+at -6 dBFS, 1 kHz in mode H and 100 Hz in mode L (the model bench now
+takes 100.0977 Hz, bin 205), unless a level is named.
 Runs with noise use seed 1. Every figure below comes from the model, with
 parameters from ngspice runs of the blocks (the drawn first integrator from
 its extraction, every other block from its schematic). The tables below
@@ -43,7 +44,10 @@ scaled by one factor so that its gain at 0 V takes the value of the row.
 The end points, where the gain has collapsed to 10 at the output limits,
 are kept, and no inner point is scaled below 10, so the clipping of the
 model does not change. The model's pole error of integrator 1 is
-mu = (Cs1 + Cp1)/(Ci1 A1). The measured E1 leakage is the in-band error of
+mu = (Cs1 + Ctop)/(Ci1 A1), with Ctop the parasitic that P1 resets
+together with Cs1, because the rest of the summing node is never reset. The
+tables and curves of this document were made with the earlier form
+(Cs1 + Cp1)/(Ci1 A1) and are not yet regenerated. The measured E1 leakage is the in-band error of
 the run without noise less that of a run with a gain of 1e12. The table
 below gives the sweep at tt, mode H.
 
@@ -187,7 +191,9 @@ the budget and the operating notes of firstcascade architecture, sections
      - Model
    * - Pole error of integrator 1
      - mu = a1/A1
-     - mu = (Cs1 + Cp1)/(Ci1 A1), 1.5 times larger (Cp1 = 1.50 pF), +3.5 dB
+     - mu = (Cs1 + Ctop)/(Ci1 A1), 1.04 times larger at tt (Ctop = 4.1 %
+       of Cs1), +0.4 dB. The tables above took (Cs1 + Cp1)/(Ci1 A1), 1.5
+       times larger, +3.5 dB
    * - In-band power of E1
      - white, 1/(3 OSR)
      - 1.9 dB below white; (1 - z^-1) E1 2.3 dB below
