@@ -85,13 +85,23 @@ def test_ci1_lump_follows_ci1(copy):
 # OTA1
 # ==============================================================================
 
+def size(text, name):
+    """Width in um and finger count of one device line."""
+    line = device(text, name)
+    width = float(re.search(r"\bw=([\d.]+)u", line).group(1))
+    fingers = re.search(r"\bng=(\d+)", line)
+    return width, int(fingers.group(1)) if fingers else 1
+
+
 def test_ota_current_path_scales_and_feeds_stay(copy):
     before = read(copy, "ip/fc_ota1.spice")
     attempt.main([str(copy), "--cs-units", "4", "--ci-units", "16", "--ota-units", "8"])
     after = read(copy, "ip/fc_ota1.spice")
-    assert "w=48u" in device(after, "XMT1") and "ng=16" in device(after, "XMT1")
-    assert "w=1536u" in device(after, "XMFP1") and "ng=128" in device(after, "XMFP1")
-    assert "w=8u l=8u" in device(after, "XRFN1")
+    for name in ("XMT1", "XMFP1"):
+        width, fingers = size(before, name)
+        assert size(after, name) == (pytest.approx(width * 8 / 6), fingers * 8 // 6), name
+        assert fingers * 8 % 6 == 0, name
+    assert size(after, "XRFN1")[0] == pytest.approx(size(before, "XRFN1")[0] * 8 / 6)
     assert device(after, "XMDP1") == device(before, "XMDP1")
     assert device(after, "XMBN1") == device(before, "XMBN1")
 
