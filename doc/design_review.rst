@@ -50,8 +50,9 @@ because its part is not built yet.
        at ss_cold and 1.08 V, adding up to 18 ns of RC in series with Cs1.
      - medium
      - Mid-rail switches use longer channels (the threshold of this PDK falls
-       with length), sized for at most 1 kohm at 0.60 V at ss_cold, with
-       their junctions counted in the summing-node parasitic.
+       with length), sized for at most 1 kohm over a passed voltage of 0.30
+       to 0.90 V at every corner, with their junctions counted in the
+       summing-node parasitic.
      - ``spec:switch_ron`` at every corner (bench ``sw_ron``);
        ``spec:settle_h`` at ss_cold
    * - R4

@@ -13,10 +13,11 @@
 
 * Mid-rail switches take longer channels, because this kit's threshold falls
 * with length and a minimum-length gate has almost no overdrive at 0.6 V and
-* 1.08 V.
+* 1.08 V. The resistance peaks between 0.65 and 0.7 V at the slow corners,
+* where XMN is nearly off, so XMP is the wider device.
 .subckt fc_sc1_swmid A B ON ONB VDD VSS
-XMN A ON  B VSS sg13_lv_nmos w=24u l=0.5u ng=4     $ about 0.7 kohm at 0.6 V at ss_cold with XMP
-XMP A ONB B VDD sg13_lv_pmos w=10u l=0.3u ng=2     $ conducts near VDD, where XMN fails during the kick
+XMN A ON  B VSS sg13_lv_nmos w=24u l=0.5u ng=4     $ carries the passed voltage below mid-rail
+XMP A ONB B VDD sg13_lv_pmos w=30u l=0.3u ng=6     $ 0.6 kohm peak at ss_cold with XMN, 5 um fingers as drawn
 .ends fc_sc1_swmid
 
 .subckt fc_sc1_swrefp A B ON ONB VDD VSS

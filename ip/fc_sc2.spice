@@ -14,8 +14,8 @@
 * Longer channels for mid-rail, as in fc_sc1. These charge 600 fF at most, so
 * they are smaller than stage 1's and still within 1 kohm at ss_cold.
 .subckt fc_sc2_swmid A B ON ONB VDD VSS
-XMN A ON  B VSS sg13_lv_nmos w=20u l=0.5u ng=4     $ about 0.9 kohm at 0.6 V at ss_cold with XMP
-XMP A ONB B VDD sg13_lv_pmos w=8u  l=0.3u ng=2     $ conducts near VDD, where XMN fails during the kick
+XMN A ON  B VSS sg13_lv_nmos w=20u l=0.5u ng=4     $ carries the passed voltage below mid-rail
+XMP A ONB B VDD sg13_lv_pmos w=24u l=0.3u ng=6     $ 0.75 kohm peak at ss_cold with XMN, near 0.66 V
 .ends fc_sc2_swmid
 
 .subckt fc_sc2_swrefp A B ON ONB VDD VSS

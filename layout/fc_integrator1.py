@@ -427,7 +427,7 @@ SC_BUSES = ["SUMN", "VSS", "SUMP", "OUTP", "OUTN", "TOPP", "TOPN", "BOTP", "BOTN
 
 # switch sizes: NMOS (w, l, ng), PMOS (w, l, ng)
 SWITCHES = {
-    "mid":  ((24, 0.5, 4), (10, 0.3, 2)),
+    "mid":  ((24, 0.5, 4), (30, 0.3, 6)),
     "refp": ((1, 0.13, 1), (12, 0.13, 4)),
     "refn": ((8, 0.13, 2), (1, 0.13, 1)),
     "cm":   ((2, 0.5, 1),  (2, 0.3, 1)),
