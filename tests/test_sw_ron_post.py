@@ -24,8 +24,8 @@ def bump(peak_ohm, peak_volt, floor=200.0, width=0.08):
 
 
 def write_sweep(folder, paths, volts=VOLTS):
-    """A sweep file as the bench writes it, every path at 300 ohm unless given."""
-    columns = [volts] + [paths.get(name, np.full(len(volts), 300.0)) for name in sw_ron_post.PATHS]
+    """A sweep file as the bench writes it, every path near 300 ohm unless given."""
+    columns = [volts] + [paths.get(name, 300.0 + 10 * volts) for name in sw_ron_post.PATHS]
     header = " ".join(["volt"] + sw_ron_post.PATHS)
     np.savetxt(os.path.join(folder, "sw_ron_sweep.txt"), np.column_stack(columns),
                header=header, comments="", fmt="%.6g")
@@ -50,7 +50,8 @@ def test_peak_off_mid_rail_is_found(tmp_path):
     assert result["ron_max_volt"] == pytest.approx(0.70, abs=1e-9)
     assert result["ron_ohm_sc2_top_sum"] == pytest.approx(1500.0, rel=1e-6)
     assert result["ron_volt_sc2_top_sum"] == pytest.approx(0.70, abs=1e-9)
-    assert result["ron_ohm_sc1_input"] == pytest.approx(300.0, rel=1e-6)
+    assert result["ron_ohm_sc1_input"] == pytest.approx(309.0, rel=1e-6)
+    assert result["ron_volt_sc1_input"] == pytest.approx(0.90, abs=1e-9)
 
 
 def test_factor_of_two_shows(tmp_path):
@@ -125,6 +126,30 @@ def test_path_without_current_fails(tmp_path):
     values[20] = -5000.0
     with pytest.raises(fm.MeasureError):
         figures(tmp_path, {"r2_dac_cm": values})
+
+
+def test_repeated_operating_point_fails(tmp_path):
+    write_sweep(str(tmp_path), {})
+    path = tmp_path / "sw_ron_sweep.txt"
+    data = np.loadtxt(path, skiprows=1)
+    data[25, 1:] = data[24, 1:]
+    np.savetxt(path, data, header=" ".join(["volt"] + sw_ron_post.PATHS), comments="")
+    with pytest.raises(fm.MeasureError):
+        sw_ron_post.measure(str(tmp_path))
+
+
+def test_repeated_reset_point_fails(tmp_path):
+    values = {name: 400.0 + 10 * VOLTS for name in sw_ron_post.RESET_PATHS}
+    for name in sw_ron_post.RESET_PATHS:
+        values[name][30] = values[name][29]
+    with pytest.raises(fm.MeasureError):
+        figures(tmp_path, values)
+
+
+def test_one_path_level_at_its_peak_passes(tmp_path):
+    values = bump(900.0, 0.70)
+    values[41] = values[40]
+    assert figures(tmp_path, {"r1_top_cm": values})["ron_max_ohm"] == pytest.approx(900.0, rel=1e-6)
 
 
 def test_success_prints_every_figure(tmp_path, capsys):

@@ -17,6 +17,8 @@ import fc_measure as fm  # noqa: E402
 
 PATHS = ["r1_input", "r1_top_cm", "r1_top_sum", "r1_reset",
          "r2_input", "r2_bottom_cm", "r2_dac_cm", "r2_top_cm", "r2_top_sum", "r2_reset"]
+RESET_PATHS = ["r1_reset", "r2_reset"]
+OP_PATHS = [path for path in PATHS if path not in RESET_PATHS]
 
 # the sweep that the bench must cover
 VOLT_FROM = 0.30
@@ -38,6 +40,14 @@ def measure(folder):
                               f"not {VOLT_FROM:.2f} to {VOLT_TO:.2f} V")
     if np.max(np.diff(volt)) > VOLT_STEP + SLACK:
         raise fm.MeasureError(f"the sweep steps by up to {np.max(np.diff(volt)):.3f} V")
+
+    # A failed operating point leaves the previous plot in place, and every
+    # path that it measures then repeats the last row exactly.
+    for group in (OP_PATHS, RESET_PATHS):
+        same = np.all([np.diff(record[path]) == 0 for path in group], axis=0)
+        if np.any(same):
+            raise fm.MeasureError(f"{', '.join(group)} repeat the row below "
+                                  f"{volt[np.argmax(same) + 1]:.3f} V, so an operating point did not run")
 
     figures = {}
     worst = None
