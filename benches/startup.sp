@@ -60,8 +60,6 @@ Rinn   inn_src vinn 1k
 Vclk   clk_src clk_mid pulse(0 {vdd/2} {tstart} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 Vclk2  clk_mid 0 pulse(0 {vdd/2} {tstart + 0.5n} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 Rclk   clk_src clk 50
-.include $ROOT/benches/step_grid.inc
-Xgrid  0 bench_step_grid t0={tstart} half={tclk/2}
 
 * Decisions alternate in the loop, so the DAC branches are driven from fixed
 * opposite levels here. Their charge has no common-mode part either way.
@@ -100,9 +98,11 @@ Cw_v2n v2n 0 8f
 * floating plates in the non-overlap gap, as in int1_settle
 .options rshunt=1e12
 
-* Trapezoidal integration at reltol=1e-3 and the breakpoint grid, as in the
-* whole-modulator benches, with the step held to 10 ns through the supply
-* ramp and between the edges. The common mode moved by 0.55 mV at tt
+* Trapezoidal integration at reltol=1e-3, as in the whole-modulator
+* benches, with the step held to 10 ns through the supply ramp and between
+* the edges. RST is held through the whole run, so the step grid that those
+* benches start two clocks before RST falls is left out (firstcascade
+* failures, 2.17). The common mode moved by 0.55 mV at tt
 * against gear at reltol=1e-4 with a 2 ns step, and by 1.1 mV at tt from
 * gear to trapezoidal at 1e-3. With a 30 ns step the run stopped during
 * the ramp at ss_cold, near 0.44 V of supply.
