@@ -17,7 +17,7 @@
 * which takes a quarter less CPU time (firstcascade failures, 2.11 and
 * 2.15). The edge grid starts two clocks before RST falls, because every
 * stop that it cured came after the release, and through the 64 reset
-* clocks it cost about 7 % of the mode H run (firstcascade failures, 2.17).
+* clocks it cost 7 to 12 % of the run (firstcascade failures, 2.17).
 
 .options reltol=1e-3 method=trap
 
