@@ -15,9 +15,7 @@
 * figures of mode H at ss_hot moved by 0.02 % of full scale against a run
 * at 1e-4, and by another 0.02 % from gear to trapezoidal integration,
 * which takes a quarter less CPU time (firstcascade failures, 2.11 and
-* 2.15). The edge grid starts two clocks before RST falls, because every
-* stop that it cured came after the release, and through the 64 reset
-* clocks it cost 7 to 12 % of the run (firstcascade failures, 2.17).
+* 2.15).
 
 .options reltol=1e-3 method=trap
 
@@ -25,7 +23,6 @@
 .param tramp    = 5u
 .param tstart   = {tramp + 1u}
 .param trelease = {tstart + 64.25*tclk}
-.param tgrid    = {tstart + 62*tclk}
 .param tstop    = {tstart + 322*tclk}
 .csparam tclk     = {tclk}
 .csparam tstart   = {tstart}
@@ -69,7 +66,7 @@ Vclk    clk_src clk_mid pulse(0 {vdd/2} {tstart} 0.5n 0.5n {tclk/2 - 0.5n} {tclk
 Vclk2   clk_mid 0 pulse(0 {vdd/2} {tstart + 0.5n} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 Rclk    clk_src clk 50
 .include $ROOT/benches/step_grid.inc
-Xgrid   0 bench_step_grid t0={tgrid} half={tclk/2}
+Xgrid   0 bench_step_grid t0={tstart} half={tclk/2}
 Xramp   0 bench_ramp_grid tend={tramp}
 Vmode   mode_src 0 pwl(0 0 {tramp} {mode_level})
 Rmode   mode_src mode_h 1k

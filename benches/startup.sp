@@ -100,12 +100,13 @@ Cw_v2n v2n 0 8f
 
 * Trapezoidal integration at reltol=1e-3, as in the whole-modulator
 * benches, with the step held to 10 ns through the supply ramp and between
-* the edges. RST is held through the whole run, so the step grid that those
-* benches start two clocks before RST falls is left out (firstcascade
-* failures, 2.17). The common mode moved by 0.55 mV at tt
-* against gear at reltol=1e-4 with a 2 ns step, and by 1.1 mV at tt from
-* gear to trapezoidal at 1e-3. With a 30 ns step the run stopped during
-* the ramp at ss_cold, near 0.44 V of supply.
+* the edges. RST is held through the whole run, and the step grid of those
+* benches is left out. Without it the four corners completed and the
+* common mode moved by 0.24 mV at most (firstcascade failures, 2.17).
+* Against gear at reltol=1e-4 with a 2 ns step the common mode moved by
+* 0.55 mV at tt, and by 1.1 mV at tt from gear to trapezoidal at 1e-3.
+* With a 30 ns step the run stopped during the ramp at ss_cold, near 0.44 V
+* of supply.
 .options reltol=1e-3 method=trap
 
 .control
