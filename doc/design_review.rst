@@ -287,3 +287,115 @@ finding with its repair and the test or run that covers it.
      - ``tests/test_model.py`` (clipping and recovery); the level sweep of
        the model bench; the overload and recovery runs of ``make sweeps``
        (firstcascade model sweeps, sections 5 and 6)
+
+4. Findings on the release
+==========================
+
+The signed-off release at Cs1 = 3 pF was read again as at a design review,
+and each case below was run on a short ngspice deck or an ideal-element
+circuit. The table below gives each finding with the change it made and
+the row or run that now covers it. Every change was made with Cs1 = 6 pF
+and Ci1 = 24 pF (1.5 pF units), which the product now takes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - In P1 Cs1 leaves the summing node, so OTA1's feedback factor rises
+       and its load falls. OTA1 read 34 to 41 degrees there and OTA2 40 to
+       46, while the rows measured P2 alone.
+     - high
+     - Each OTA carries two MIM capacitors across its outputs, one each
+       way round (2 x 0.6 pF in OTA1, drawn, and 2 x 63 fF in OTA2). The
+       AC benches take the phase as a parameter, and the P2 load no longer
+       holds C2v, which stage 2 connects to V1 in P1 alone.
+     - ``spec:pm_ota1_p1``, ``spec:pm_ota2_p1``, ``spec:cm_pm_ota1_p1``,
+       ``spec:cm_pm_ota2_p1`` in both modes, ``spec:pm_ota2_l`` beside the
+       locked P2 rows (firstcascade OTA margins)
+   * - D2
+     - OTA1's tail cascode was in triode at every corner, and each folding
+       source carried exactly the tail current, so a fully steered pair
+       starved its folding node on every full-scale kick.
+     - medium
+     - The tail cascode is removed, the tail and sinks run at 1 uA/um, and
+       the folding sources carry 1.2 times the tail in both OTAs.
+     - ``spec:ota_headroom`` (bench ``ota_headroom``) at every corner and
+       in both modes
+   * - D3
+     - The sinks' Vds is the booster's Vgs, which falls with fast NMOS and
+       heat, and put the sinks in triode at fs and ff, 70 C.
+     - medium-low
+     - The lower sink density above. The crossings run the headroom row
+       at x_fs_hot and x_ff_hot.
+     - ``make crossings`` (firstcascade crossings); mode H holds there,
+       mode L misses and stands as ``ota_headroom_crossings_l``
+   * - D4
+     - In mode L the folding sources of both OTAs were in triode at ss, and
+       no row judged OTA1's mode L gain.
+     - medium-low
+     - The VBPC stack of fc_bias takes a long PMOS that a switch shorts in
+       mode H, so the cascode gates follow the mode.
+     - ``spec:gain_ota1_l``, ``spec:ota_headroom`` in mode L
+   * - D5
+     - sw_ron measured the mid-rail gates at 0.60 V, but they peak near
+       0.70 V, where they read 1446 ohm (fc_sc1) and 1826 ohm (fc_sc2) at
+       ss_cold against the 1000 ohm row.
+     - medium
+     - The bench sweeps the passed voltage from 0.30 to 0.90 V in 10 mV
+       steps and takes the largest value. The mid-rail PMOS is 30 um in
+       fc_sc1 (drawn) and 24 um in fc_sc2.
+     - ``spec:switch_ron`` at every corner; planted fault
+       ``sc2_switch_min_length``
+   * - M6
+     - The model and the noise estimate referred OTA1's noise by
+       (1 + Cp1/Cs1) and leaked (Cs1 + Cp1)/(Ci1 A1) a clock, although the
+       summing node's own charge never moves. Every noise figure read
+       about 1 dB pessimistic.
+     - high
+     - OTA1's noise is referred by 1 + Ctop/Cs1, with Ctop the parasitic
+       that P1 resets with Cs1 (measured on the extracted fc_sc1, about
+       0.25 pF at tt), and the leak is (Cs1 + Ctop)/(Ci1 A1).
+     - ``spec:offset_step`` (bench ``int1_offset``): +1 mV and -1 mV in
+       series with OTA1's input of the extracted integrator move V1 by
+       2 a1 (1 + Ctop/Cs1) mV a clock within 2 %; a (1 + Cp1/Cs1)
+       referral reads about 1.28
+   * - M7
+     - The noise-consistency rows compared the model with an estimate made
+       from the model's own parameter file through its own formula, and
+       the flicker fit covered exactly the row's band.
+     - high
+     - The white term comes from the P2 loop's own .noise and loop-gain
+       data, and the flicker fit is held to the density on a band ten
+       times wider below and four times above. A seeded PWL noise
+       transient of the integrator checks the estimate once.
+     - ``spec:noise_model_h``, ``spec:noise_model_l``; ``make
+       noise_transient`` (firstcascade model, section on the noise check)
+   * - M8
+     - The mode L tone at 100 Hz lay between bins and read about 0.4 dB
+       low from window leakage.
+     - medium
+     - Tones on a bin in both modes (1 kHz, and 100.0977 Hz, bin 205).
+     - ``tests/test_fc_spectrum.py``, ``tests/test_model_sndr.py``
+   * - M9
+     - The model carried the whole of P2's settling shortfall into the
+       next clock, which overstates a GBW or slew sweep about 5.5 times.
+     - low
+     - fc_integrator carries (Cs1 + Ctop)/(Cs1 + Cp1 + Ci1) of it.
+     - ``tests/test_model.py``
+   * - N2
+     - The README's commands first appeared on line 218, fc_model had no
+       usage text, and ``tools/model_bench.py -h`` ran and left a log in
+       the working folder.
+     - medium
+     - The README opens with the design, a headline table and the two
+       commands. fc_model prints its options on +help or a bare call, and
+       model_bench.py takes -h and refuses to run without signoff's run
+       folder.
+     - README sections 1 to 3; ``tests/test_model.py``,
+       ``tests/test_model_sndr.py``

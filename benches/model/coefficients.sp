@@ -159,8 +159,11 @@ Cq2    q2 0 15f
 * floating plates in the non-overlap gap, as in int1_settle
 .options rshunt=1e12
 
-* the whole-modulator benches' settings
-.options reltol=1e-3 method=trap gminsteps=0
+* The whole-modulator benches' settings, but with the truncation tolerance
+* cut to 1. At the default of 7 the run stopped with a timestep too small
+* 60 to 80 ns into a P2 at Cs1 = 6 pF (ff_cold, and samples at tt), and
+* took 1.5 times the CPU time with it cut.
+.options reltol=1e-3 method=trap gminsteps=0 trtol=1
 
 .control
 save clk rst p2 p2d vinp vinn v1p v1n v2p v2n y1 y2 vdd
