@@ -85,8 +85,14 @@ build/merged/%.spice: $(LAYOUT) $(wildcard ip/*.spice) layout/extract.toml tools
 
 # mod_h simulates the drawn integrator's extraction, so a fresh clone builds
 # the layout and its extraction first.
+RUNDIR := build/signoff/firstcascade.sim.mod_h/spec/mod_h/tt
+
+# signoff prints the rows and a shortened figure line, so every figure of
+# the run is printed again whole, under the names that the README uses.
 run: cosim model extract
 	$(SIGNOFF) sim signoff/firstcascade.toml mod_h --corner tt
+	@echo "== figures of mod_h at tt ($(RUNDIR))"
+	@grep -h -E '^[a-z0-9_]+ = ' $(RUNDIR)/run.log $(RUNDIR)/post.log
 
 test: cosim model
 	$(PYTHON) -m pytest -q tests

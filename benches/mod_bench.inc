@@ -6,7 +6,7 @@
 .include $ROOT/ip/fc_integrator2.spice
 .include $ROOT/ip/fc_modulator.spice
 
-* Trapezoidal integration at reltol=1e-3, with a grid of breakpoints through
+* Integration at reltol=1e-3, with a grid of breakpoints through
 * the phase switching after each CLK edge and another through the supply
 * ramp (step_grid.inc). Without the edge grid the run stopped with Newton
 * at NaN about 10 ns after a rising CLK edge: at reltol=1e-3 and 5e-4
@@ -17,7 +17,11 @@
 * which takes a quarter less CPU time (firstcascade failures, 2.11 and
 * 2.15).
 
-.options reltol=1e-3 method=trap
+* Gear integration since Cs1 = 6 pF. With the trapezoidal rule the run
+* stopped with a timestep too small at ff_cold in the first reset clock and
+* at ss_cold 1.5 ns after a falling CLK edge, both with the OTAs of
+* the headroom repair (firstcascade failures, 5.5).
+.options reltol=1e-3 method=gear
 
 .param tclk     = {1/fclk}
 .param tramp    = 5u

@@ -8,6 +8,7 @@ module fc_model (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              noise_on,
+    input  real               noise_scale,
     input  logic [63:0]       seed,
     input  real               vin,
     output real               v1,
@@ -75,7 +76,9 @@ module fc_model (
 
     // OTA1's noise moves the charge of Cs1 and of the top-plate parasitic
     // that P1 resets with it. The rest of the summing node is never reset.
-    assign noise1 = ktc1 + input_scale * (white1 + flicker1);
+    // noise_scale multiplies every source, so that two levels separate the
+    // circuit noise from the quantization error that it dithers
+    assign noise1 = noise_scale * (ktc1 + input_scale * (white1 + flicker1));
 
     // =========================================================================
     // Stages
@@ -83,7 +86,7 @@ module fc_model (
 
     assign step1 = s1_k0 + s1_kx * (vin + noise1) + s1_kd * (y1 ? 1.0 : -1.0);
     assign step2 = s2_k0 + s2_kv * v1 + s2_ky * (y1 ? 1.0 : -1.0) + s2_kf * (y2 ? 1.0 : -1.0)
-                 + noise2;
+                 + noise_scale * noise2;
 
     fc_integrator #(.STAGE(1)) integrator1 (
         .clk   (clk),

@@ -15,6 +15,7 @@ module fc_model_tb;
     logic              clk = 1'b0;
     logic              rst_n = 1'b1;
     logic              noise_on = 1'b0;
+    real               noise_scale = 1.0;
     logic [63:0]       seed = 64'd1;
     real               vin = 0.0;
     real               v1;
@@ -30,7 +31,8 @@ module fc_model_tb;
     fc_model model (
         .clk      (clk),
         .rst_n    (rst_n),
-        .noise_on (noise_on),
+        .noise_on    (noise_on),
+        .noise_scale (noise_scale),
         .seed     (seed),
         .vin      (vin),
         .v1       (v1),
@@ -56,6 +58,7 @@ module fc_model_tb;
         $fdisplay(handle, "  +codes=FILE         output codes, one a line");
         $fdisplay(handle, "  +noise=0|1          circuit noise off or on (default 0)");
         $fdisplay(handle, "  +seed=N             seed of the noise sources (default 1)");
+        $fdisplay(handle, "  +noise_scale=X      factor on every noise source (default 1)");
         $fdisplay(handle, "  +input_dc=X         DC input, fraction of full scale");
         $fdisplay(handle, "  +amplitude_dbfs=A   sine amplitude in dBFS, with +freq_hz");
         $fdisplay(handle, "  +freq_hz=F          sine frequency in Hz, with +amplitude_dbfs");
@@ -119,6 +122,7 @@ module fc_model_tb;
         longint seed_value;
         longint input_clocks;
         real    dc;
+        real    scale;
         real    amplitude_dbfs;
         real    frequency;
         real    amplitude;
@@ -152,6 +156,8 @@ module fc_model_tb;
         count_arg("noise", 0.0, 0.0, given, noise_flag);
         if (noise_flag > 1) fail("+noise must be 0 or 1");
         count_arg("seed", 1.0, 0.0, given, seed_value);
+        number_arg("noise_scale", 1.0, given, scale);
+        if (scale < 0.0) fail("+noise_scale must not be negative");
         number_arg("input_dc", 0.0, dc_given, dc);
         number_arg("amplitude_dbfs", 0.0, amplitude_given, amplitude_dbfs);
         number_arg("freq_hz", 0.0, frequency_given, frequency);
@@ -166,6 +172,7 @@ module fc_model_tb;
         amplitude = amplitude_given ? $pow(10.0, amplitude_dbfs / 20.0) : 0.0;
         peak = vref * amplitude;
         noise_on = (noise_flag == 1);
+        noise_scale = scale;
         seed = seed_value;
 
         if (path_arg("codes") == "") fail("+codes=FILE is required");

@@ -421,3 +421,27 @@ def test_icarus_and_verilator_agree(verilated, icarus, tmp_path):
     assert np.array_equal(first["codes"], second["codes"])
     assert np.array_equal(first["states"], second["states"])
     assert np.array_equal(first["dump"], second["dump"])
+
+
+def test_noise_scale_multiplies_every_source(verilated, tmp_path):
+    records = {}
+    for scale in (0, 1, 2):
+        os.makedirs(tmp_path / str(scale))
+        records[scale] = run_case(verilated, tmp_path / str(scale), 4, "model_noise_h.txt",
+                                  noise=1, seed=7, input_dc=0.1, noise_scale=scale)
+    quiet = run_case(verilated, tmp_path, 4, "model_noise_h.txt", noise=0, input_dc=0.1)
+    assert np.array_equal(records[0]["states"], quiet["states"])
+    first = records[1]["states"][1, :2] - quiet["states"][1, :2]
+    second = records[2]["states"][1, :2] - quiet["states"][1, :2]
+    assert np.all(first != 0)
+    assert second == pytest.approx(2 * first, rel=1e-9)
+    for scale in (1, 2):
+        assert np.array_equal(records[scale]["dump"], records[1]["dump"])
+
+
+def test_negative_noise_scale_fails(verilated, tmp_path):
+    params = write_params(tmp_path, read_params("model_noise_h.txt"))
+    result = subprocess.run(verilated + [f"+params={params}", "+clocks=4", f"+codes={tmp_path / 'c.txt'}",
+                                         "+noise_scale=-1"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "noise_scale" in result.stderr

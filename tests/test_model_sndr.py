@@ -146,3 +146,22 @@ def test_run_folder_is_required(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "missing"))
     assert model_bench.main([]) == 1
     assert os.listdir(tmp_path) == []
+
+
+# ==============================================================================
+# Circuit noise from two noise levels
+# ==============================================================================
+
+def test_noise_power_removes_the_dithered_floor():
+    quantization, noise = 3.0e-9, 1.0e-9
+    single = [quantization + noise * k for k in (0.9, 1.1)]
+    doubled = [quantization + 4 * noise * k for k in (0.9, 1.1)]
+    assert model_bench.noise_power(single, doubled) == pytest.approx(noise)
+    # levels given the wrong way round read negative, so the bench prints nan
+    assert model_bench.noise_power(doubled, single) == pytest.approx(-noise)
+
+
+def test_noise_power_needs_pairs():
+    for single, doubled in (([], []), ([1.0], [1.0, 2.0])):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.noise_power(single, doubled)

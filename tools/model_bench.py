@@ -34,9 +34,8 @@ CLOCKS = POINTS * DECIMATION + SPARE_CLOCKS
 LEVEL_DBFS = -6.0
 NOISE_SEED = 1
 
-# The circuit noise is the mean error power of these seeds less that of the
-# run without noise. Noise dithers the quantization error, which a single
-# run leaves tonal, so one seed alone scattered the figure by about 0.3 dB.
+# The circuit noise comes from these seeds at one and two times the noise
+# level (noise_power). One seed alone scattered the figure by about 0.3 dB.
 NOISE_SEEDS = (1, 2, 3, 4)
 
 # level sweep for the dynamic range, mode H, with the -6 dBFS run added
@@ -60,12 +59,15 @@ class BenchError(Exception):
 # ==============================================================================
 
 def run_model(params_path, codes_path, clocks, noise, seed=NOISE_SEED, amplitude_dbfs=None,
-              freq_hz=None, input_dc=None, states_path=None, program=MODEL, input_clocks=None):
+              freq_hz=None, input_dc=None, states_path=None, program=MODEL, input_clocks=None,
+              noise_scale=1.0):
     """Run the model once and return its code stream."""
     if not os.path.isfile(program):
         raise BenchError(f"{program} is missing; run make model")
     arguments = [program, f"+params={params_path}", f"+clocks={clocks}", f"+noise={int(noise)}",
                  f"+seed={seed}", f"+codes={codes_path}"]
+    if noise_scale != 1.0:
+        arguments.append(f"+noise_scale={noise_scale:.12g}")
     if input_dc is not None:
         arguments.append(f"+input_dc={input_dc:.12g}")
     else:
@@ -88,11 +90,11 @@ def signed_tag(value, decimals=1):
     return f"{value:+.{decimals}f}".replace("+", "p").replace("-", "m").replace(".", "p")
 
 
-def tone_run(folder, params_path, params, mode, level_dbfs, noise, tag, seed=NOISE_SEED):
+def tone_run(folder, params_path, params, mode, level_dbfs, noise, tag, seed=NOISE_SEED, noise_scale=1.0):
     """Spectrum figures of one tone run."""
     settings = MODES[mode]
     codes = run_model(params_path, os.path.join(folder, f"codes_{tag}.txt"), CLOCKS, noise, seed=seed,
-                      amplitude_dbfs=level_dbfs, freq_hz=settings["tone_hz"])
+                      amplitude_dbfs=level_dbfs, freq_hz=settings["tone_hz"], noise_scale=noise_scale)
     try:
         return spectrum.spectrum_figures(codes, params["fs_hz"], settings["tone_hz"], settings["band_hz"],
                                    points=POINTS, factor=DECIMATION)
@@ -127,13 +129,29 @@ def environment_value(name):
     return value
 
 
+def noise_power(single, doubled):
+    """Circuit noise power from runs with every noise source at one and two times its level.
+
+    The in-band error is Q + N at one time and Q + 4 N at two, where Q is the
+    quantization error as the noise dithers it. A run without noise leaves Q
+    tonal and differs from the dithered Q by about as much as N itself.
+    """
+    if not single or len(single) != len(doubled):
+        raise BenchError("the noise runs at one and two times their level must pair up")
+    return (float(np.mean(doubled)) - float(np.mean(single))) / 3.0
+
+
 def noise_figures(folder, mode, params_path, params, noisy):
     """Model's in-band circuit noise against the .noise-based estimate over the same band."""
     clean = tone_run(folder, params_path, params, mode, LEVEL_DBFS, False, f"{mode}_clean")
     powers = [noisy["error_power_fs2"]] + [
         tone_run(folder, params_path, params, mode, LEVEL_DBFS, True, f"{mode}_m6_seed{seed}", seed)["error_power_fs2"]
         for seed in NOISE_SEEDS if seed != NOISE_SEED]
-    measured = (np.mean(powers) - clean["error_power_fs2"]) * params["vref_v"] ** 2
+    doubled = [
+        tone_run(folder, params_path, params, mode, LEVEL_DBFS, True, f"{mode}_m6_seed{seed}_x2", seed,
+                 noise_scale=2.0)["error_power_fs2"]
+        for seed in NOISE_SEEDS]
+    measured = noise_power(powers, doubled) * params["vref_v"] ** 2
     try:
         temperature = float(environment_value("SIGNOFF_TEMP"))
     except ValueError as error:
@@ -147,8 +165,8 @@ def noise_figures(folder, mode, params_path, params, noisy):
         # leaks E1 far above it) the difference is not resolved. Its figures
         # are printed as nan, which fails their rows, and the SNDR figures of
         # the same runs stand.
-        print(f"model_bench: mode {mode.upper()}: the runs with noise have no more in-band error "
-              "than the run without, so the circuit noise is not resolved", file=sys.stderr)
+        print(f"model_bench: mode {mode.upper()}: the runs at twice the noise have no more in-band "
+              "error than those at its level, so the circuit noise is not resolved", file=sys.stderr)
         measured = math.nan
     return {
         f"sndr_{mode}_clean_db": clean["sndr_db"],

@@ -15,7 +15,10 @@ firstcascade integrator slewing for the model
 .param modeh   = 1
 .param trel    = 3n
 .param tstep   = 10n
-.param tstop   = {tstep + 250n + (1 - modeh)*3.75u}
+* The record runs 400 ns in mode H, because with Cs1 = 6 pF stage 1 still
+* moved by 0.5 % of its travel 250 ns after the step at ss, and the slew
+* fit needs the final value.
+.param tstop   = {tstep + 400n + (1 - modeh)*3.75u}
 .param maxstep = {1n + (1 - modeh)*15n}
 .csparam tstep   = {tstep}
 .csparam tstop   = {tstop}
