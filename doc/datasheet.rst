@@ -86,8 +86,8 @@ less its own DAC, and its comparator gives Y2. The cancellation logic
    VINP  +-------v--------+   V1P/V1N   +--------v------v--+
    ----->| fc_integrator1 |------+----->|     fc_bias      |--> VBN VBP VBPC VBNC
    VINN  | fc_ota1+fc_sc1 |      |      +------------------+    (both OTAs)
-   ----->|  Cs1 3 pF      |      |
-         |  Ci1 12 pF     |      |  crossed  +----------------+  V2P/V2N
+   ----->|  Cs1 6 pF      |      |
+         |  Ci1 24 pF     |      |  crossed  +----------------+  V2P/V2N
          +-------^--------+      +---------->| fc_integrator2 |---------+
                  | DP DN         |           | fc_ota2+fc_sc2 |         |
           +------+------+   +----v------+    +---^--------^---+   +-----v-----+
@@ -114,8 +114,8 @@ The blocks are listed below with their main sizes.
        comparator strobe, from CLK.
    * - fc_ota1, fc_sc1
      - Stage 1: gain-boosted folded-cascode OTA with switched-capacitor
-       CMFB, bottom-plate transmission-gate switches, Cs1 = 3 pF and
-       Ci1 = 12 pF a side (a1 = 0.25). Drawn and extracted.
+       CMFB, bottom-plate transmission-gate switches, Cs1 = 6 pF and
+       Ci1 = 24 pF a side (a1 = 0.25). Drawn and extracted.
    * - fc_ota2, fc_sc2
      - Stage 2: the same OTA scaled down, C2v = 400 fF, C2y = C2f = 100 fF,
        Ci2 = 500 fF a side, interstage gain c = 1.

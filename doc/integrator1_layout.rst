@@ -59,7 +59,7 @@ fc_ota1            800.7       83.6         0.067
 =================  ==========  ===========  ==========
 
 The layout is kept regular rather than compact. The capacitor array with
-its dummy ring takes 0.054 mm2 of it.
+its dummy ring takes about 0.10 mm2 of it.
 
 2. Devices
 ==========
@@ -117,8 +117,8 @@ narrower than 0.5 um.
 3. Capacitor array
 ==================
 
-Cs1 and Ci1 of both halves form one array of 40 cap_cmim units of 750 fF
-(22.31 um square), 4 rows of 10, inside a ring of 32 dummy units. The
+Cs1 and Ci1 of both halves form one array of 40 cap_cmim units of 1.5 pF
+(31.55 um square), 4 rows of 10, inside a ring of 32 dummy units. The
 letters below name each unit's capacitor.
 
 ======  ====================  =============  ===========
@@ -131,7 +131,7 @@ D       Ci1, VINN half        SUMP           OUTN
 x       dummy                 VSS            VSS
 ======  ====================  =============  ===========
 
-The array is shown below as seen from above, on a pitch of 29 um by 27 um.
+The array is shown below as seen from above, on a pitch of 38.3 um by 36.3 um.
 Every letter has its centroid at the middle of the array, and A and B
 cross in the middle two rows.
 

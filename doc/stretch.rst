@@ -231,3 +231,44 @@ worst corner, and the next step is to take the rest from the summing
 node's wiring or from a slightly larger unit with OTA1's current raised at
 its own bias, not at its width. The product keeps Cs1 = 3 pF until such a
 design has passed the whole sign-off.
+
+5. Product at Cs1 = 6 pF
+========================
+
+The product now takes the stage 1 of attempt 5 (1.5 pF units, Cs1 = 6 pF
+and Ci1 = 24 pF a side), together with the compensated and re-biased OTAs,
+the wider mid-rail switches and the model's corrected noise referral (firstcascade
+review, section 4). The table below gives the model bench of commit
+f983708 at the four corners without mismatch samples (``signoff sim
+signoff/firstcascade.toml model --samples 0``), with the first integrator
+from its extraction and every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - SNDR, mode H, -6 dBFS (model)
+     - 85.14 dB
+     - 85.24 dB
+     - 84.70 dB
+     - 85.57 dB
+   * - SNDR, mode L, -6 dBFS (model)
+     - 85.35 dB
+     - 85.54 dB
+     - 85.04 dB
+     - 85.51 dB
+   * - Dynamic range, mode H (model)
+     - 91.17 dB
+     - 87.31 dB
+     - 89.97 dB
+     - 90.67 dB
+
+The stretch row of 84 dB is met at every corner of that run, by 0.70 dB at
+ss_hot. About 0.6 dB of the gain over attempt 5 comes from the noise
+referral, which no longer multiplies OTA1's noise by (1 + Cp/Cs1). The
+sign-off figures of the CI run are given in the README.
