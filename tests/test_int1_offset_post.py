@@ -179,3 +179,34 @@ def test_deck_without_a_header_fails(tmp_path):
     (tmp_path / "run.sp").write_text("* run\n.include cells.spice\n")
     with pytest.raises(fm.MeasureError):
         post.header_path(tmp_path, environment)
+
+
+# ==============================================================================
+# Clock timing
+# ==============================================================================
+
+def clock_record(period=1e-6, release=2.2e-6, clocks=8):
+    time = np.linspace(0, clocks * period, clocks * 400 + 1)
+    clock = np.where((time % period) < period / 2, 1.2, 0.0)
+    reset = np.where(time < release, 1.2, 0.0)
+    return time, reset, clock
+
+
+def test_clock_timing_known_clock():
+    time, reset, clock = clock_record()
+    release, falling, period = fm.clock_timing(time, reset, clock, 0.6, 3)
+    assert release == pytest.approx(2.2e-6, abs=3e-9)
+    assert period == pytest.approx(1e-6, rel=1e-3)
+    assert falling[0] == pytest.approx(0.5e-6, abs=3e-9)
+
+
+def test_clock_timing_reads_the_falling_edge_of_reset():
+    time, reset, clock = clock_record()
+    with pytest.raises(fm.MeasureError):
+        fm.clock_timing(time, 1.2 - reset, clock, 0.6, 3)
+
+
+def test_clock_timing_needs_its_edges():
+    time, reset, clock = clock_record(clocks=2)
+    with pytest.raises(fm.MeasureError):
+        fm.clock_timing(time, reset, clock, 0.6, 3)

@@ -65,6 +65,18 @@ def crossings(time, signal, threshold, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def clock_timing(time, reset, clock, half, least_edges):
+    """Time at which RST falls, the falling CLK edges and the clock period."""
+    releases = crossings(time, reset, half, rising=False)
+    if len(releases) != 1:
+        raise MeasureError(f"RST falls {len(releases)} times, not once")
+    rising = crossings(time, clock, half, rising=True)
+    falling = crossings(time, clock, half, rising=False)
+    if len(rising) < least_edges:
+        raise MeasureError("too few clock edges")
+    return releases[0], falling, float(np.median(np.diff(rising)))
+
+
 def sample(time, signal, at):
     at = np.asarray(at, dtype=float)
     if at.size and (at.min() < time[0] or at.max() > time[-1]):

@@ -33,15 +33,8 @@ def clock_samples(record):
     time = record["time"]
     high = float(np.median(record["supply"]))
     half = high / 2
-    releases = fm.crossings(time, record["reset"], half, rising=False)
-    if len(releases) != 1:
-        raise fm.MeasureError(f"RST falls {len(releases)} times, not once")
-    rising = fm.crossings(time, record["clock"], half, rising=True)
-    falling = fm.crossings(time, record["clock"], half, rising=False)
-    if len(rising) < 3:
-        raise fm.MeasureError("too few clock edges")
-    period = float(np.median(np.diff(rising)))
-    strobes = falling[(falling > releases[0]) & (falling + period / 4 < time[-1])]
+    release, falling, period = fm.clock_timing(time, record["reset"], record["clock"], half, 3)
+    strobes = falling[(falling > release) & (falling + period / 4 < time[-1])]
     held = strobes - period / 32
     v1 = fm.sample(time, record["v1"], held)
     vin = fm.sample(time, record["vin"], held)

@@ -134,15 +134,8 @@ def clock_averages(record, window=(0.15, 0.45)):
     time = record["time"]
     high = float(np.median(record["supply"]))
     half = high / 2
-    releases = fm.crossings(time, record["reset"], half, rising=False)
-    if len(releases) != 1:
-        raise fm.MeasureError(f"RST falls {len(releases)} times, not once")
-    rising = fm.crossings(time, record["clock"], half, rising=True)
-    falling = fm.crossings(time, record["clock"], half, rising=False)
-    if len(rising) < 3:
-        raise fm.MeasureError("too few clock edges")
-    period = float(np.median(np.diff(rising)))
-    strobes = falling[(falling > releases[0] + period / 2) & (falling + period / 4 < time[-1])]
+    release, falling, period = fm.clock_timing(time, record["reset"], record["clock"], half, 3)
+    strobes = falling[(falling > release + period / 2) & (falling + period / 4 < time[-1])]
     v1, vsum = [], []
     for strobe in strobes:
         grid = np.linspace(strobe - window[1] * period, strobe - window[0] * period, 64)

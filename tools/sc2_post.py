@@ -47,17 +47,10 @@ def measure(folder):
     time, high = record["time"], info["vdd_pin"]
     half = high / 2
 
-    releases = fm.crossings(time, record["reset"], half, rising=False)
-    if len(releases) != 1:
-        raise fm.MeasureError(f"RST falls {len(releases)} times, not once")
-    rising = fm.crossings(time, record["clock"], half, rising=True)
-    falling = fm.crossings(time, record["clock"], half, rising=False)
-    if len(rising) < 2:
-        raise fm.MeasureError("too few clock edges")
-    period = float(np.median(np.diff(rising)))
+    release, falling, period = fm.clock_timing(time, record["reset"], record["clock"], half, 2)
 
     # V1 and V2 at the end of each P1 after the release, decisions in P2
-    strobes = falling[(falling > releases[0]) & (falling + period / 4 < time[-1])]
+    strobes = falling[(falling > release) & (falling + period / 4 < time[-1])]
     v1 = fm.sample(time, record["v1"], strobes - period / 32)
     v2 = fm.sample(time, record["v2"], strobes - period / 32)
     y1 = 2 * fm.logic_level(fm.sample(time, record["dec1"], strobes + period / 4), high) - 1
