@@ -449,7 +449,11 @@ a limit appear at 0 dBFS.
 -----------------------
 
 A finite gain A1 of OTA1 leaks E1 into the output as a flat, unshaped
-in-band floor at mu = (Cs1 + Cp1)/(Ci1 A1) of E1. The sweep below scales
+in-band floor at mu = (Cs1 + Ctop)/(Ci1 A1) of E1, where Ctop is the
+top-plate parasitic that P1 resets with Cs1. The sweep below was made at
+Cs1 = 3 pF with the earlier leak (Cs1 + Cp1)/(Ci1 A1), which the summing
+node's never-reset charge does not cause, so it overstates the leak about
+1.5 times, and it was not run again. It scales
 OTA1's whole gain table so that its mid-scale gain takes each value. At
 50 dB the SNDR falls below the 78 dB limit of mode H. At 60 dB it costs
 1.2 dB, and from 70 dB up the SNDR with noise stays within 0.5 dB of the
