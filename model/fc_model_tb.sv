@@ -29,21 +29,21 @@ module fc_model_tb;
     real               noise2;
 
     fc_model model (
-        .clk      (clk),
-        .rst_n    (rst_n),
+        .clk         (clk),
+        .rst_n       (rst_n),
         .noise_on    (noise_on),
         .noise_scale (noise_scale),
-        .seed     (seed),
-        .vin      (vin),
-        .v1       (v1),
-        .v2       (v2),
-        .y1       (y1),
-        .y2       (y2),
-        .code     (code),
-        .ktc1     (ktc1),
-        .white1   (white1),
-        .flicker1 (flicker1),
-        .noise2   (noise2)
+        .seed        (seed),
+        .vin         (vin),
+        .v1          (v1),
+        .v2          (v2),
+        .y1          (y1),
+        .y2          (y2),
+        .code        (code),
+        .ktc1        (ktc1),
+        .white1      (white1),
+        .flicker1    (flicker1),
+        .noise2      (noise2)
     );
 
     // =========================================================================
