@@ -39,35 +39,35 @@ of section 3, from the clean-clone CI run named in section 5.
      - Source
    * - SNDR, mode H, -6 dBFS at 1 kHz, 8 kHz band
      - >= 78 dB
-     - 82.59 dB
+     - 84.70 dB
      - model
    * - SNDR, mode L, -6 dBFS at 100 Hz, 500 Hz band
      - >= 78 dB
-     - 81.60 dB
+     - 85.04 dB
      - model
    * - Dynamic range, mode H (stretch >= 86 dB)
      - 
-     - 86.58 dB
+     - 87.31 dB
      - model
    * - Input-referred noise, mode H, 10 Hz to 8 kHz, 70 C
      - <= 16 uV rms
-     - 14.05 uV
+     - 8.99 uV
      - extracted OTA1
    * - First-integrator settling error, full-scale step, mode H
      - <= 0.1 %
-     - 0.0011 %
+     - 0.0462 %
      - extracted
    * - OTA1 phase margin, integrating-phase load
      - >= 55 deg
-     - 61.6 deg
+     - 75.9 deg
      - extracted
    * - Power, mode H, typical
      - <= 500 uW
-     - 231.7 uW
+     - 271.3 uW
      - transistors
    * - Power, mode L, typical
      - <= 70 uW
-     - 16.1 uW
+     - 18.46 uW
      - transistors
 
 1.1 Block diagram
@@ -294,17 +294,20 @@ The clock timing is given in section 5.7.
 -------------------------
 
 RST must be held high for 64 clocks after power-up and after every change
-of MODE_H. During that time the switched-capacitor CMFB brings the OTA
-outputs to within 30 mV of VCM, and both integrators and both comparator
-latches stay cleared. MODE_H should be changed with RST high and CLK low,
-and the new clock should start after it. The startup row of section 5
-gives the common-mode error 64 clocks after a supply ramp with RST high.
+of MODE_H. During that time both integrators and both comparator latches
+stay cleared, but 64 clocks after a 10 us ramp of the supply, references
+and bias the switched-capacitor CMFB leaves the OTA output common mode up
+to 36.8 mV from VCM (the startup row of section 5), which misses the 30 mV
+startup row at every corner. A faster supply ramp was not run, so no
+figure is given for it. MODE_H should be changed with RST high and CLK
+low, and the new clock should start after it.
 
 The whole modulator was run on transistors through mode H, mode L and mode
 H again (``make mode_change``, one ngspice run at tt of the circuits of
 commit 8d6c535, schematic with the drawn first integrator from its
-extraction). Each leg held RST for 64 clocks and converted a DC input of
-+0.2993 FS. The table below gives its figures.
+extraction). That is the Cs1 = 3 pF circuit, and the run was not repeated
+at the present Cs1 = 6 pF. Each leg held RST for 64 clocks and converted a
+DC input of +0.2993 FS. The table below gives its figures.
 
 .. list-table::
    :header-rows: 1
@@ -368,9 +371,11 @@ Every curve in this section comes from the real-number model, with the
 parameters that the model bench writes from ngspice runs of the blocks (the
 drawn first integrator from its extraction, every other block from its
 schematic). They were made by ``make sweeps`` on the tree of commit
-7d4128a, whose circuits, decks and model are those of the CI run of
-section 5. Each SNDR is taken from 16 x 16384 clocks, a sinc^3 decimation
-by 16 and a 16384-point Blackman-Harris FFT. The full tables, and the
+7d4128a, at Cs1 = 3 pF, and they were not rerun at the present Cs1 =
+6 pF: the curves and the tables of 6.1 to 6.5 are of the Cs1 = 3 pF
+circuit, and section 5 gives the present circuit's figures. Each SNDR is
+taken from 16 x 16384 clocks, a sinc^3 decimation by 16 and a 16384-point
+Blackman-Harris FFT. The full tables, and the
 comparison with the budget of the architecture, are in the firstcascade
 model sweeps document.
 
@@ -378,8 +383,9 @@ model sweeps document.
 -------------------------------
 
 The worst SNDR of the four corners is at ss_hot in both modes. The spectra
-below are of a -6 dBFS tone with the circuit noise on, at ss_hot. Mode H
-reads 82.6 dB and mode L 81.6 dB, the figures of the CI run.
+below are of a -6 dBFS tone with the circuit noise on, at ss_hot, of the
+Cs1 = 3 pF circuit. Mode H reads 82.6 dB and mode L 81.6 dB there, where
+section 5 reads 84.70 and 85.04 dB for the present circuit at ss_hot.
 
 .. figure:: sweep_ss_hot_h.png
    :width: 640px
@@ -457,8 +463,8 @@ node's never-reset charge does not cause, so it overstates the leak about
 OTA1's whole gain table so that its mid-scale gain takes each value. At
 50 dB the SNDR falls below the 78 dB limit of mode H. At 60 dB it costs
 1.2 dB, and from 70 dB up the SNDR with noise stays within 0.5 dB of the
-design's own. OTA1's worst gain over its swing is 72.7 to 89.2 dB over the
-corners (``gain_ota1``, section 5).
+design's own. OTA1's worst gain over its swing in the present circuit is
+72.6 to 84.8 dB over the corners (``gain_ota1``, section 5).
 
 .. figure:: sweep_gain.png
    :width: 640px
@@ -499,12 +505,11 @@ costs 1.1 dB.
 
 The first integrator (OTA1 and the stage-1 network) is drawn by
 ``layout/fc_integrator1.py`` and is clean in DRC and LVS, with the verdict
-SIGNOFF PASS in the release run of ``signoff/integrator1.toml`` on commit
-9e8484e. The cell measures 807.4 um by 280.6 um (0.227 mm2), OTA1 taking
-the lower strip and the network with its capacitor array the upper part.
-Its capacitor array holds the 40 units of
-Cs1 and Ci1 of both halves in a common-centroid pattern with a ring of 32
-dummies. The picture below is made from the GDS by
+SIGNOFF PASS of ``signoff/integrator1.toml`` in the clean-clone CI run of
+commit 2fe4569. The cell measures 809.8 um by 361.1 um (0.292 mm2), OTA1
+taking the lower strip and the network with its capacitor array the upper
+part. Its capacitor array holds the 40 units of Cs1 and Ci1 of both
+halves in a common-centroid pattern with a ring of 32 dummies. The picture below is made from the GDS by
 ``layout/layout_png.py``. The floorplan and the device table are in the
 first integrator's layout document.
 
@@ -514,14 +519,15 @@ first integrator's layout document.
 8. Sign-off status
 ==================
 
-The stretch row for SNDR in mode H (84 dB) is not met. The model reads
-82.59 to 83.58 dB at -6 dBFS over the four corners. Five attempts on a
-larger stage 1 are recorded in the firstcascade SNDR stretch attempts. The
-best, Cs1 = 6 pF and Ci1 = 24 pF drawn and extracted in a copy of the
-project, reads 84.28 dB at tt and 83.95 dB at ss_hot (model), and it is not
-part of this product. The stretch row for dynamic range (86 dB) is
-met, with 86.58 dB at ff_cold. Every binding row and every row of the
-project is met at every corner, and ``signoff run --release`` ended with
-SIGNOFF PASS on both configurations, with the four planted faults (a
-layout wiring slip, a stage-2 switch at minimum length, a missing C2v unit
-and a sign slip in the cancellation logic) each caught by its row.
+In the clean-clone CI run of commit 2fe4569, ``signoff/integrator1.toml``
+ended SIGNOFF PASS, and ``signoff/firstcascade.toml`` ended SIGNOFF FAIL
+with 52 of 55 rows met and the three planted faults caught. Three rows are
+missed since the OTA repair: the locked start-up row (34.4 to 36.8 mV
+against 30 mV at every corner), the model's DAC-step agreement at ss_cold
+(0.708 % against 0.5 %), and the offset step at ss_cold and ss_hot (0.789
+and 0.636 against 0.98 to 1.02). The first two stood on the pending list
+in that run, and the third was added after it, so the same tree now ends
+SIGNOFF OPEN. The causes are not traced (firstcascade failures, 6.11 and
+6.12). The SNDR stretch row (84 dB) and the dynamic-range stretch row
+(86 dB) are met at every corner, with 84.70 dB at ss_hot and 87.31 dB at
+ss_cold (model).

@@ -399,3 +399,9 @@ and Ci1 = 24 pF (1.5 pF units), which the product now takes.
        folder.
      - README sections 1 to 3; ``tests/test_model.py``,
        ``tests/test_model_sndr.py``
+   * - N3
+     - Datasheet sections 1, 4.3 and 6 to 8 and README section 3 gave
+       Cs1 = 3 pF figures and status, and a false start-up claim.
+     - medium
+     - Each cites the CI run of 2fe4569 or says it was not rerun.
+     - documents only

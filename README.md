@@ -130,12 +130,10 @@ The project needs the tools below.
 | `make noise_transient` | OTA1's white noise as a seeded PWL at its input through 199 clocks of the extracted first integrator at tt, against the loop integral of the noise estimate (`doc/model.rst`, section 5.2). It took 31 CPU minutes. Outside CI. |
 | `sh flow/run_flow.sh` | fc_cancel through the stock OpenROAD flow, printing slack and route violations. |
 
-`make run` took 17.8 CPU minutes and 17.6 minutes in a fresh clone of commit
-93d478f with an empty HOME, building included (`/usr/bin/time`), and printed
-the DC figures, the power and the agreement rows at tt, the same as in the
-CI run (weighted mean 0.29906 FS, error 0.108 %, 231.7 uW, agree_pct
-0.012 %). In a fresh clone of cca0727 on the second machine of section 5
-it took 22.9 CPU minutes and 22.7 minutes and printed the same figures.
+`make run` runs the mod_h bench at tt. In the clean-clone CI run of commit
+2fe4569 the mod_h bench read at tt error_pct 0.0613 %, power_uw 271.3
+and agree_pct 0.0121 % (section 4).
+`make run` itself was not run or timed on the present circuit.
 
 CI (`.ci/run`) installs what it uses, builds the layout, its extraction, the
 co-simulation model of the logic and the real-number model (`make all`),
