@@ -509,8 +509,8 @@ SIGNOFF PASS of ``signoff/integrator1.toml`` in the clean-clone CI run of
 commit 2fe4569. The cell measures 809.8 um by 361.1 um (0.292 mm2), OTA1
 taking the lower strip and the network with its capacitor array the upper
 part. Its capacitor array holds the 40 units of Cs1 and Ci1 of both
-halves in a common-centroid pattern with a ring of 32 dummies. The picture below is made from the GDS by
-``layout/layout_png.py``. The floorplan and the device table are in the
+halves in a common-centroid pattern with a ring of 32 dummies. The
+picture below is made from the GDS by ``layout/layout_png.py``. The floorplan and the device table are in the
 first integrator's layout document.
 
 .. image:: fc_integrator1_layout.png
